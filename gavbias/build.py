@@ -1,0 +1,81 @@
+# ============================================================================
+# build.py  writes the SPICE, GDS and LEF of each cell
+# ============================================================================
+
+from __future__ import annotations
+
+import json
+import os
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+from gavbias.cells import registry
+from gavbias.writers.lef import write_lef
+from gavbias.writers.spice import write_subcircuit
+
+ROOT = Path(__file__).resolve().parent.parent
+KLAYOUT_TIMEOUT = 600
+
+
+class BuildError(RuntimeError):
+    """A drawing that failed; nothing of the cell is left behind."""
+
+
+def build(names: list[str], out: Path, table: registry.Table) -> None:
+    for name in names:
+        if name not in table:
+            raise BuildError(f"no cell named '{name}' in the instance table")
+
+    views = {name: (write_subcircuit(registry.subcircuit(table[name], table)), registry.plan(table[name], table))
+             for name in names}
+
+    for name, (netlist, layout) in views.items():
+        for child in layout.children:
+            if not (out / child.cell / f"{child.cell}.gds").is_file():
+                raise BuildError(f"{name} holds {child.cell}, which is not built in {out} yet")
+
+        out.mkdir(parents=True, exist_ok=True)
+        staging = Path(tempfile.mkdtemp(prefix=f".{name}.", dir=out))
+        staging.chmod(0o755)
+        try:
+            (staging / f"{name}.spice").write_text(netlist)
+            (staging / "plan.json").write_text(layout.to_json())
+            draw(staging / "plan.json", staging / f"{name}.gds", staging / "abstract.json", out)
+            abstract = json.loads((staging / "abstract.json").read_text())
+            (staging / f"{name}.lef").write_text(write_lef(abstract))
+
+            final = out / name
+            if final.exists():
+                shutil.rmtree(final)
+            staging.rename(final)
+        finally:
+            if staging.exists():
+                shutil.rmtree(staging)
+
+
+def draw(plan: Path, gds: Path, abstract: Path, built: Path) -> None:
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise BuildError("PDK_ROOT is not set, the SG13_dev PCells cannot be found")
+    klayout_path = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    if not klayout_path.is_dir():
+        raise BuildError(f"no kit KLayout folder at {klayout_path}")
+
+    command = [
+        "klayout", "-zz", "-r", str(ROOT / "gavbias" / "draw" / "runner.py"),
+        "-rd", f"root={ROOT}", "-rd", f"plan={plan}", "-rd", f"gds={gds}", "-rd", f"abstract={abstract}",
+        "-rd", f"built={built.resolve()}",
+    ]
+    environment = dict(os.environ, KLAYOUT_PATH=str(klayout_path))
+    try:
+        result = subprocess.run(command, env=environment, capture_output=True, text=True,
+                                timeout=KLAYOUT_TIMEOUT, check=False)
+    except FileNotFoundError:
+        raise BuildError("klayout is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise BuildError(f"klayout did not finish {plan.parent.name} within {KLAYOUT_TIMEOUT} s") from None
+
+    if result.returncode != 0 or not gds.is_file() or not abstract.is_file():
+        raise BuildError(f"klayout failed on {plan}:\n{result.stdout}{result.stderr}")

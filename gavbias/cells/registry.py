@@ -1,0 +1,95 @@
+# ============================================================================
+# registry.py  the instance table and the primitive of each cell
+# ============================================================================
+
+from __future__ import annotations
+
+import tomllib
+from pathlib import Path
+
+from gavbias import kit
+from gavbias.cells import guard_ring, npn_array
+from gavbias.cells.parameters import CellParameters
+from gavbias.draw import guard_ring as guard_ring_drawing
+from gavbias.draw import npn_array as npn_array_drawing
+from gavbias.draw.plan import Plan
+from gavbias.errors import ParameterError
+from gavbias.writers.spice import Subcircuit
+
+INSTANCES = Path(__file__).with_name("instances.toml")
+
+PRIMITIVES: dict[str, type[CellParameters]] = {
+    "npn_array":  npn_array.NpnArray,
+    "guard_ring": guard_ring.GuardRing,
+}
+
+Table = dict[str, CellParameters]
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+def load_table(path: Path = INSTANCES, kit_name: str | None = None) -> Table:
+    """Every cell of the file, each validated, before anything is written."""
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise ParameterError(str(path), "file", "unreadable", f"a readable instance table ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ParameterError(str(path), "file", "garbled", f"TOML ({error})") from None
+
+    kit.require_kit(str(data.get("kit", "missing")))
+    if kit_name is not None:
+        kit.require_kit(kit_name)
+
+    table: Table = {}
+    for row in data.get("cell", []):
+        name = row.get("name")
+        if not isinstance(name, str) or not name.isidentifier():
+            raise ParameterError(str(path), "name", name, "a cell name of letters, digits and underscores")
+        if name in table:
+            raise ParameterError(name, "name", name, "a name used once")
+        primitive = row.get("primitive")
+        if primitive not in PRIMITIVES:
+            raise ParameterError(name, "primitive", primitive, f"one of {', '.join(PRIMITIVES)}")
+        table[name] = PRIMITIVES[primitive].from_table(row)
+
+    if not table:
+        raise ParameterError(str(path), "cell", "missing", "at least one [[cell]]")
+    for cell in table.values():
+        cell.validate(table)
+
+    # the plans raise on parameters that cannot be drawn
+    for cell in table.values():
+        plan(cell, table)
+    return table
+
+
+# ----------------------------------------------------------------------------
+# Views of one cell
+# ----------------------------------------------------------------------------
+
+def subcircuit(cell: CellParameters, table: Table) -> Subcircuit:
+    if isinstance(cell, npn_array.NpnArray):
+        return npn_array.subcircuit(cell)
+    if isinstance(cell, guard_ring.GuardRing):
+        return guard_ring.subcircuit(cell, subcircuit(enclosed(cell, table), table))
+    raise TypeError(f"no netlist for {type(cell).__name__}")
+
+
+def plan(cell: CellParameters, table: Table) -> Plan:
+    if isinstance(cell, npn_array.NpnArray):
+        return npn_array_drawing.plan(cell)
+    if isinstance(cell, guard_ring.GuardRing):
+        return guard_ring_drawing.plan(cell, plan(enclosed(cell, table), table))
+    raise TypeError(f"no layout for {type(cell).__name__}")
+
+
+def enclosed(cell: guard_ring.GuardRing, table: Table) -> CellParameters:
+    return table[cell.around]
+
+
+def children(cell: CellParameters, table: Table) -> list[str]:
+    """Cells whose built GDS this cell's drawing reads."""
+    return [child.cell for child in plan(cell, table).children]

@@ -1,0 +1,78 @@
+# ============================================================================
+# wiring.py  contact rows, via rows and tie rings
+# ============================================================================
+
+from __future__ import annotations
+
+from typing import List
+
+from gavbias.draw.plan import Plan, Rect
+from gavbias.draw.rules import (ACTIV_OVER_CONT, CONT_SIZE, CONT_SPACE, METAL_OVER_VIA,
+                                PSD_OVER_ACTIV, VIA1_SIZE, VIA1_SPACE)
+
+
+# ----------------------------------------------------------------------------
+# Cut rows
+# ----------------------------------------------------------------------------
+
+def cut_row(left: int, right: int, centre_y: int, size: int, space: int) -> List[Rect]:
+    """Square cuts along x, centred in [left, right]."""
+    count = (right - left + space) // (size + space)
+    if count < 1:
+        raise ValueError(f"no room for a cut between {left} and {right}")
+    used  = count * size + (count - 1) * space
+    start = left + (right - left - used) // 2
+    start -= start % 5
+    low   = centre_y - size // 2
+    low  -= low % 5
+    return [Rect(start + i * (size + space), low, start + i * (size + space) + size, low + size)
+            for i in range(count)]
+
+
+def cut_column(bottom: int, top: int, centre_x: int, size: int, space: int) -> List[Rect]:
+    return [Rect(r.bottom, r.left, r.top, r.right) for r in cut_row(bottom, top, centre_x, size, space)]
+
+
+def via1_row(plan: Plan, left: int, right: int, centre_y: int) -> None:
+    """Via1 cuts between Metal1 and Metal2 over [left, right], margins kept."""
+    for cut in cut_row(left + METAL_OVER_VIA, right - METAL_OVER_VIA, centre_y, VIA1_SIZE, VIA1_SPACE):
+        plan.add("Via1", cut)
+
+
+# ----------------------------------------------------------------------------
+# Rings
+# ----------------------------------------------------------------------------
+
+def ring_sides(inner: Rect, width: int) -> List[Rect]:
+    """Four sides of a closed ring of the given width around inner."""
+    outer = inner.grown(width)
+    return [
+        Rect(outer.left,  outer.bottom, outer.right, inner.bottom),
+        Rect(outer.left,  inner.top,    outer.right, outer.top),
+        Rect(outer.left,  inner.bottom, inner.left,  inner.top),
+        Rect(inner.right, inner.bottom, outer.right, inner.top),
+    ]
+
+
+def tie_ring(plan: Plan, inner: Rect, width: int, p_type: bool) -> Rect:
+    """A contacted Activ ring with Metal1 over it; returns its bottom side."""
+    sides = ring_sides(inner, width)
+    for side in sides:
+        plan.add("Activ", side)
+        plan.add("Metal1", side)
+        if p_type:
+            plan.add("pSD", side.grown(PSD_OVER_ACTIV))
+
+    middle = width // 2
+    margin = ACTIV_OVER_CONT + CONT_SPACE
+    bottom, top, left, right = sides
+    for side in (bottom, top):
+        centre = side.bottom + middle
+        for cut in cut_row(side.left + ACTIV_OVER_CONT, side.right - ACTIV_OVER_CONT,
+                           centre, CONT_SIZE, CONT_SPACE):
+            plan.add("Cont", cut)
+    for side in (left, right):
+        centre = side.left + middle
+        for cut in cut_column(side.bottom + margin, side.top - margin, centre, CONT_SIZE, CONT_SPACE):
+            plan.add("Cont", cut)
+    return bottom

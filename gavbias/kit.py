@@ -1,0 +1,55 @@
+# ============================================================================
+# kit.py  IHP SG13G2 facts that the generator relies on
+# ============================================================================
+
+from __future__ import annotations
+
+from gavbias.errors import KitError
+
+
+# ----------------------------------------------------------------------------
+# Kit name
+# ----------------------------------------------------------------------------
+
+KIT_NAME = "ihp-sg13g2"
+
+
+def require_kit(name: str) -> None:
+    if name != KIT_NAME:
+        raise KitError(f"kit '{name}' is not supported, the generator draws for '{KIT_NAME}' only")
+
+
+# ----------------------------------------------------------------------------
+# Grid and rppd
+# ----------------------------------------------------------------------------
+
+GRID_NM = 5
+
+RPPD_SHEET_OHM      = 260.0     # typical sheet resistance per square
+RPPD_END_OHM_UM     = 35.0      # contact resistance of each end times width
+RPPD_MIN_WIDTH_UM   = 0.5
+RPPD_MIN_LENGTH_UM  = 0.5
+
+
+def rppd_resistance(width_um: float, length_um: float) -> float:
+    """Nominal resistance as the kit's rppd PCell computes it."""
+    return RPPD_SHEET_OHM * length_um / width_um + 2.0 * RPPD_END_OHM_UM / width_um
+
+
+def rppd_length(resistance: float, width_um: float) -> float:
+    """Body length in um that gives resistance at width_um, before grid snapping."""
+    return (resistance - 2.0 * RPPD_END_OHM_UM / width_um) * width_um / RPPD_SHEET_OHM
+
+
+def snap_um(value_um: float) -> float:
+    return round(value_um * 1000.0 / GRID_NM) * GRID_NM / 1000.0
+
+
+# ----------------------------------------------------------------------------
+# npn13G2
+# ----------------------------------------------------------------------------
+
+NPN_EMITTERS_MAX   = 10
+NPN_EMITTER_LENGTH = "0.9u"
+NPN_EMITTER_WIDTH  = "0.07u"
+NPN_NF             = 1.018

@@ -1,0 +1,104 @@
+# ============================================================================
+# test_netlist.py  SPICE subcircuits and the ballast length behind them
+# ============================================================================
+
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+
+import pytest
+
+from gavbias.cells import registry
+from gavbias.cells.npn_array import NpnArray
+from gavbias.units import Micrometre, Ohm
+from gavbias.writers.spice import Instance, Subcircuit, write_subcircuit
+
+
+# ----------------------------------------------------------------------------
+# Reading the written text back
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Line:
+    name:   str
+    nodes:  list[str]
+    model:  str
+    params: dict[str, str]
+
+
+def parse(text: str) -> tuple[list[str], list[Line]]:
+    """Ports and instance lines of the one .subckt in text."""
+    body = [line.split() for line in text.splitlines() if line.strip() and not line.startswith("*")]
+    assert body[0][0] == ".subckt" and body[-1] == [".ends"]
+
+    lines = []
+    for words in body[1:-1]:
+        plain  = [word for word in words if "=" not in word]
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        lines.append(Line(plain[0], plain[1:-1], plain[-1], params))
+    return body[0][2:], lines
+
+
+# ----------------------------------------------------------------------------
+# Subcircuits
+# ----------------------------------------------------------------------------
+
+def test_driver_array_matches_hand_count(table: registry.Table) -> None:
+    text = write_subcircuit(registry.subcircuit(table["npn_array_driver"], table))
+    ports, lines = parse(text)
+
+    assert ports == ["C", "B", "E", "VSS"]
+    transistors = [line for line in lines if line.model == "npn13G2"]
+    ballasts    = [line for line in lines if line.model == "rppd"]
+    assert len(transistors) == 8 and len(ballasts) == 8 and len(lines) == 16
+
+    # one private emitter node per finger
+    emitters = [line.nodes[2] for line in transistors]
+    assert len(set(emitters)) == 8 and not set(emitters) & set(ports)
+    for line in transistors:
+        assert len(line.nodes) == 4 and line.nodes[:2] == ["C", "B"] and line.nodes[3] == "VSS"
+        assert line.params["Nx"] == "4"
+
+    # each ballast from its emitter node to E
+    assert sorted(line.nodes[0] for line in ballasts) == sorted(emitters)
+    for line in ballasts:
+        assert line.nodes[1:] == ["E", "VSS"]
+        assert (line.params["w"], line.params["l"]) == ("40u", "0.5u")
+
+    assert not re.search(r"\bm\s*=", text, re.IGNORECASE)
+
+
+@pytest.mark.parametrize("ring, array", [
+    ("guard_ring_driver",   "npn_array_driver"),
+    ("guard_ring_detector", "npn_array_detector"),
+])
+def test_guard_ring_holds_its_array_and_adds_vdd(table: registry.Table, ring: str, array: str) -> None:
+    array_ports, _ = parse(write_subcircuit(registry.subcircuit(table[array], table)))
+    ports, lines   = parse(write_subcircuit(registry.subcircuit(table[ring], table)))
+
+    assert ports == array_ports + ["VDD"]
+    assert len(lines) == 1
+    assert (lines[0].model, lines[0].nodes) == (array, array_ports)
+
+
+@pytest.mark.parametrize("key", ["m", "M"])
+def test_multiplier_is_refused(key: str) -> None:
+    ballast = Instance("XR1", ("a", "b", "VSS"), "rppd", (("w", "1u"), ("l", "1u"), (key, "2")))
+    with pytest.raises(ValueError):
+        write_subcircuit(Subcircuit("bad", ("a", "b", "VSS"), (ballast,)))
+
+
+# ----------------------------------------------------------------------------
+# Ballast length
+# ----------------------------------------------------------------------------
+
+# 260 ohm/sq times l/w plus 35 ohm um at each end over w.
+@pytest.mark.parametrize("ballast, width, length", [
+    (5.0,    40.0,  0.5),
+    (50.0,   4.0,   0.5),
+    (66.75,  40.0,  10.0),
+])
+def test_ballast_length_by_hand(ballast: float, width: float, length: float) -> None:
+    cell = NpnArray("hand", 1, 1, Ohm(ballast), Micrometre(width), Micrometre(0.6), Micrometre(1.0))
+    assert cell.ballast_length() == pytest.approx(length, abs=1e-9)

@@ -1,0 +1,176 @@
+# ============================================================================
+# test_validation.py  parameter limits, reading errors and kit name
+# ============================================================================
+
+from __future__ import annotations
+
+import re
+from pathlib import Path
+from typing import Any
+
+import pytest
+
+from gavbias import kit
+from gavbias.__main__ import main
+from gavbias.cells import registry
+from gavbias.errors import KitError, ParameterError
+from tables import Rows, TableWriter
+
+DRIVER   = "npn_array_driver"
+DETECTOR = "npn_array_detector"
+RING     = "guard_ring_driver"
+MISSING  = object()
+
+def edited(rows: Rows, cell: str, changes: dict[str, Any]) -> Rows:
+    for field, value in changes.items():
+        if value is MISSING:
+            del rows[cell][field]
+        else:
+            rows[cell][field] = value
+    return rows
+
+
+# ----------------------------------------------------------------------------
+# Limits
+# ----------------------------------------------------------------------------
+
+# Ballast limits hold at the row's own width, 40 um for the driver and 4 um for the
+# detector. A 0.5 um wide rppd spans only 400 to 500 ohm, so that row takes 450 ohm.
+EDGES = [
+    # cell      field            inside        past           other fields
+    (DRIVER,    "fingers",       1,            0,             {}),
+    (DRIVER,    "fingers",       16,           17,            {}),
+    (DRIVER,    "emitters",      1,            0,             {}),
+    (DRIVER,    "emitters",      10,           11,            {}),
+    (DRIVER,    "ballast_width", "0.5 um",     "0.499 um",    {"ballast": "450 ohm"}),
+    (DRIVER,    "ballast_width", "50 um",      "50.001 um",   {}),
+    (DRIVER,    "ring_width",    "0.3 um",     "0.299 um",    {}),
+    (DRIVER,    "ring_width",    "5 um",       "5.001 um",    {}),
+    (DRIVER,    "ring_space",    "0.6 um",     "0.599 um",    {}),
+    (DRIVER,    "ring_space",    "10 um",      "10.001 um",   {}),
+    (DRIVER,    "ballast",       "5 ohm",      "4.99 ohm",    {}),
+    (DRIVER,    "ballast",       "66.75 ohm",  "66.76 ohm",   {}),
+    (DETECTOR,  "ballast",       "50 ohm",     "49.99 ohm",   {}),
+    (DETECTOR,  "ballast",       "500 ohm",    "500.01 ohm",  {}),
+    (RING,      "inner_space",   "0.6 um",     "0.599 um",    {}),
+    (RING,      "inner_space",   "20 um",      "20.001 um",   {}),
+    (RING,      "ptap_width",    "0.3 um",     "0.299 um",    {}),
+    (RING,      "ptap_width",    "5 um",       "5.001 um",    {}),
+    (RING,      "well_space",    "0.3 um",     "0.299 um",    {}),
+    (RING,      "well_space",    "5 um",       "5.001 um",    {}),
+    (RING,      "ntap_width",    "0.3 um",     "0.299 um",    {}),
+    (RING,      "ntap_width",    "5 um",       "5.001 um",    {}),
+]
+EDGE_IDS = [f"{field}={inside}" for _, field, inside, _, _ in EDGES]
+
+
+@pytest.mark.parametrize("cell, field, inside, past, others", EDGES, ids=EDGE_IDS)
+def test_value_just_inside_passes(rows: Rows, write_table: TableWriter,
+                                  cell: str, field: str, inside: object, past: object,
+                                  others: dict[str, Any]) -> None:
+    path = write_table(edited(rows, cell, {**others, field: inside}))
+    assert cell in registry.load_table(path)
+
+
+@pytest.mark.parametrize("cell, field, inside, past, others", EDGES, ids=EDGE_IDS)
+def test_value_just_past_fails(rows: Rows, write_table: TableWriter,
+                               cell: str, field: str, inside: object, past: object,
+                               others: dict[str, Any]) -> None:
+    path = write_table(edited(rows, cell, {**others, field: past}))
+    with pytest.raises(ParameterError) as caught:
+        registry.load_table(path)
+    assert (caught.value.cell, caught.value.field) == (cell, field)
+
+
+# ----------------------------------------------------------------------------
+# Reading errors
+# ----------------------------------------------------------------------------
+
+GARBLED = [
+    pytest.param(DRIVER, "ballast", "5 um", "5 ohm to 66.75 ohm", id="ballast-in-um"),
+    pytest.param(DRIVER, "ballast", "five ohm", "5 ohm to 66.75 ohm", id="ballast-in-words"),
+    pytest.param(DRIVER, "ballast_width", "40 ohm", "0.5 um to 50 um", id="width-in-ohm"),
+    pytest.param(DRIVER, "ring_width", 0.6, "0.3 um to 5 um", id="bare-float"),
+    pytest.param(DRIVER, "ring_space", "1", "0.6 um to 10 um", id="bare-number-text"),
+    pytest.param(DRIVER, "emitters", "4", "1 to 10", id="int-as-text"),
+    pytest.param(DRIVER, "fingers", True, "1 to 16", id="int-as-bool"),
+    pytest.param(RING, "inner_space", MISSING, "0.6 um to 20 um", id="missing"),
+    pytest.param(DRIVER, "ballast", MISSING, "5 ohm to 66.75 ohm", id="missing-ballast"),
+    pytest.param(DRIVER, "ballast_width", "forty um", "0.5 um to 50 um", id="width-in-words"),
+]
+
+
+@pytest.mark.parametrize("cell, field, value, allowed", GARBLED)
+def test_garbled_value_names_cell_field_value_and_range(rows: Rows, write_table: TableWriter,
+                                                        cell: str, field: str, value: object,
+                                                        allowed: str) -> None:
+    path = write_table(edited(rows, cell, {field: value}))
+    with pytest.raises(ParameterError) as caught:
+        registry.load_table(path)
+
+    message = str(caught.value)
+    assert cell in message
+    assert re.search(rf"\b{field}\b", message)
+    assert ("missing" if value is MISSING else str(value)) in message
+    assert allowed in message
+
+
+def test_unknown_field_fails(rows: Rows, write_table: TableWriter) -> None:
+    rows[DRIVER]["ballast_length"] = "0.5 um"
+    with pytest.raises(ParameterError) as caught:
+        registry.load_table(write_table(rows))
+    assert caught.value.field == "ballast_length"
+
+
+@pytest.mark.parametrize("around", ["npn_array_spare", "guard_ring_detector"])
+def test_guard_ring_around_needs_an_array(rows: Rows, write_table: TableWriter, around: str) -> None:
+    rows[RING]["around"] = around
+    with pytest.raises(ParameterError) as caught:
+        registry.load_table(write_table(rows))
+    assert (caught.value.cell, caught.value.field) == (RING, "around")
+
+
+# ----------------------------------------------------------------------------
+# Kit name
+# ----------------------------------------------------------------------------
+
+def test_kit_argument_nokit_fails(rows: Rows, write_table: TableWriter) -> None:
+    with pytest.raises(KitError):
+        registry.load_table(write_table(rows), kit_name="nokit")
+
+
+@pytest.mark.parametrize("kit_name", [
+    None,
+    kit.KIT_NAME,
+])
+def test_table_for_nokit_fails(rows: Rows, write_table: TableWriter, kit_name: str | None) -> None:
+    with pytest.raises(KitError):
+        registry.load_table(write_table(rows, kit="nokit"), kit_name=kit_name)
+
+
+# ----------------------------------------------------------------------------
+# Command line on a bad table
+# ----------------------------------------------------------------------------
+
+BAD_TABLES = [
+    # cell      changes                         kit             words in the message
+    (DRIVER,    {"emitters": 11},               kit.KIT_NAME,   [DRIVER, "emitters"]),
+    (DETECTOR,  {"ballast": "5 um"},            kit.KIT_NAME,   [DETECTOR, "ballast"]),
+    (RING,      {"around": "npn_array_spare"},  kit.KIT_NAME,   [RING, "around"]),
+    (DRIVER,    {},                             "nokit",        ["nokit"]),
+]
+
+
+@pytest.mark.parametrize("cell, changes, kit_name, words", BAD_TABLES)
+def test_build_writes_nothing_on_a_bad_table(rows: Rows, write_table: TableWriter, tmp_path: Path,
+                                             capsys: pytest.CaptureFixture[str], cell: str,
+                                             changes: dict[str, Any], kit_name: str, words: list[str]) -> None:
+    bad_table = write_table(edited(rows, cell, changes), kit=kit_name)
+    out = tmp_path / "out"
+
+    status = main(["--cells", str(bad_table), "build", "--out", str(out), DRIVER])
+
+    assert status == 1
+    error = capsys.readouterr().err
+    assert all(word in error for word in words)
+    assert not out.exists()

@@ -1,0 +1,6 @@
+* guard_ring_driver
+* written by the gavbias generator (python3 -m gavbias build), do not edit
+
+.subckt guard_ring_driver C B E VSS VDD
+X1 C B E VSS npn_array_driver
+.ends

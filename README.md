@@ -1,0 +1,45 @@
+# gavbias-layoutkit
+
+gavbias-layoutkit is the typed Python generator of gavbias_core, a 2.4 GHz driver stage on IHP SG13G2 whose bias follows the input envelope. For each cell it writes the SPICE netlist, the GDS drawn with the kit's SG13_dev PCells, and the LEF abstract. The primitive library holds the npn13G2 arrays and their guard rings so far.
+
+## 1. Building and testing
+
+On a fresh machine two commands are needed.
+
+| Command     | What it does                                                                 |
+|-------------|------------------------------------------------------------------------------|
+| `make`      | installs the Python packages that the generator and its tests import, then builds every cell into build/CELL/CELL.spice, .gds and .lef |
+| `make test` | builds, then runs pytest, `mypy --strict gavbias` and `signoff run signoff/primitives.toml` |
+
+CI runs `.ci/run`, which installs what it uses, runs `make test` with an empty HOME and prints the open items of signoff/pending.
+
+## 2. Requirements
+
+The tools below must be on the machine. The generator itself needs only the Python standard library.
+
+| Tool                 | Used for                                                         |
+|----------------------|------------------------------------------------------------------|
+| Python 3.11 with pip | the generator, pytest and mypy                                   |
+| KLayout 0.30         | drawing under `klayout -zz` with the SG13_dev PCells             |
+| IHP SG13G2 kit       | under `$PDK_ROOT/ihp-sg13g2`                                     |
+| ngspice 45, Magic, Netgen | run by signoff for simulation, extraction and LVS           |
+| signoff              | the project's sign-off command                                   |
+
+signoff is a required tool. It judges DRC, LVS, extraction, LEF, the committed views and the specification at every corner. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+## 3. Source tree
+
+The sources are laid out as below. Everything under build/ is made by make.
+
+| Path             | Contents                                                        |
+|------------------|-----------------------------------------------------------------|
+| gavbias/cells/   | one module per primitive with its parameter dataclass, and instances.toml with every cell that make builds |
+| gavbias/draw/    | layout plans and the KLayout script that draws them             |
+| gavbias/writers/ | SPICE and LEF writers                                           |
+| benches/         | ngspice decks run by signoff                                    |
+| signoff/         | configurations, copies of the locked limits, and pending        |
+| views/           | committed SPICE and LEF views, held equal to the built ones     |
+| doc/             | datasheets and the design review                                |
+| tests/           | pytest, with cases/ and fixtures/                               |
+
+After a change that moves a view, `make views` copies the built SPICE and LEF into views/.

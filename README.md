@@ -40,6 +40,6 @@ The sources are laid out as below. Everything under build/ is made by make.
 | signoff/         | configurations, copies of the locked limits, and pending        |
 | views/           | committed SPICE and LEF views, held equal to the built ones     |
 | doc/             | datasheets and the design review                                |
-| tests/           | pytest, with cases/ and fixtures/                               |
+| tests/           | pytest, with hand-written inputs in cases/                      |
 
 After a change that moves a view, `make views` copies the built SPICE and LEF into views/.

@@ -31,11 +31,13 @@ def build(names: list[str], out: Path, table: registry.Table) -> None:
     views = {name: (write_subcircuit(registry.subcircuit(table[name], table)), registry.plan(table[name], table))
              for name in names}
 
-    for name, (netlist, layout) in views.items():
+    # held cells must exist or come earlier in this call
+    for position, (name, (_, layout)) in enumerate(views.items()):
         for child in layout.children:
-            if not (out / child.cell / f"{child.cell}.gds").is_file():
+            if child.cell not in names[:position] and not (out / child.cell / f"{child.cell}.gds").is_file():
                 raise BuildError(f"{name} holds {child.cell}, which is not built in {out} yet")
 
+    for name, (netlist, layout) in views.items():
         out.mkdir(parents=True, exist_ok=True)
         staging = Path(tempfile.mkdtemp(prefix=f".{name}.", dir=out))
         staging.chmod(0o755)

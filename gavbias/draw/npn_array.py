@@ -52,13 +52,13 @@ def plan(cell: NpnArray) -> Plan:
     width  = nm(cell.ballast_width)
     length = nm(cell.ballast_length())
     outline = rules.rppd_bbox(width, length)
-    group  = min(count, -(-(outline.width + rules.DEVICE_SPACE) // pitch))
-    rows   = group
+    group     = min(count, -(-(outline.width + rules.DEVICE_SPACE) // pitch))
     row_pitch = outline.height + rules.DEVICE_SPACE
     first_top = b_bus.bottom - BUS_GAP
 
-    emitter_bus_top = first_top - rows * row_pitch + rules.DEVICE_SPACE - BUS_GAP
-    emitter_bus     = Rect(0, emitter_bus_top - rules.BUS_WIDTH, 1, emitter_bus_top)
+    # one stacked row per finger of a group
+    emitter_bus_top    = first_top - group * row_pitch + rules.DEVICE_SPACE - BUS_GAP
+    emitter_bus_bottom = emitter_bus_top - rules.BUS_WIDTH
     columns: List[Tuple[int, int, int]] = []       # left, right, top of each Metal2 column
 
     for finger in range(count):
@@ -82,7 +82,7 @@ def plan(cell: NpnArray) -> Plan:
         lower_via = lower.centre[1]
         via_half  = rules.VIA1_SIZE // 2 + rules.METAL_OVER_VIA
         layout.add("Metal2", Rect(left, upper_via - via_half, right, strip.top))
-        layout.add("Metal2", Rect(left, emitter_bus.bottom, right, lower_via + via_half))
+        layout.add("Metal2", Rect(left, emitter_bus_bottom, right, lower_via + via_half))
         via1_row(layout, left, right, upper_via)
         via1_row(layout, left, right, lower_via)
         columns.append((left, right, strip.top))
@@ -90,7 +90,7 @@ def plan(cell: NpnArray) -> Plan:
     check_columns(cell, columns)
     lefts  = [left for left, _, _ in columns]
     rights = [right for _, right, _ in columns]
-    emitter_bus = Rect(min(lefts), emitter_bus.bottom, max(rights), emitter_bus.top)
+    emitter_bus = Rect(min(lefts), emitter_bus_bottom, max(rights), emitter_bus_top)
     layout.add("Metal2", emitter_bus)
 
     # substrate ring

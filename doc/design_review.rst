@@ -10,21 +10,232 @@ The project's table of the findings DR1 to DR11 is not written yet. It stays ope
 2. Cases of the second review
 =============================
 
-A second review of the plan and the specification found the two cases below by reading alone. Both hold for the plan, whose step bench steps only between -30 and -5 dBm and whose startup definition does not ask the current to stay in its window. The figures in the first case are the review's estimates. Nothing was simulated for either case, because the core and its benches are not built yet. Each rule stands in the pending row of its bench until the bench is written, and each case then becomes a row of the project's configuration.
+A second review of the plan and the specification found the two cases below by reading alone. The specification now carries both rules, in its rows settle_all and startup (gavbias architecture, section 3). The figures in the first case are that review's estimates. Nothing was simulated for either case by this project, because the core and its benches are not built yet.
+
+The table gives each case with the rule that now holds it and the rows that stay pending until its bench is written.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 44 38 12
+   :widths: 6 40 34 20
 
    * - Case
      - Failing case
-     - Rule
-     - Pending row
+     - Rule in the specification
+     - Pending rows
    * - 2.1
      - The loop gain peaks near -8 dBm, where the driver carries about 4 mA unclipped and the slope of its current against VBIAS is about 120 mS. The phase margin there falls to about 27 degrees, and a step bench that steps only between -30 and -5 dBm still passes.
-     - Size Cb at the highest loop gain over -30 to -5 dBm, and step from -30 dBm to -12, -10 and -8 dBm and back, each under the loop_overshoot limit.
-     - brief:bench:step
+     - The binding row settle_all takes the worst settling over the steps from -30 dBm to -12, -10, -8 and -5 dBm and back, with a limit of 100 ns or less. loop_overshoot is taken over the same step set.
+     - brief:bench:step and gavbias_core:spec:settle_all. The step bench is not written yet.
    * - 2.2
-     - The startup figure takes the first entry into 1.0 to 2.0 mA. A core that passes through the window and falls back to its zero-current state, or sticks high, still passes.
-     - Take the last entry into the window, timed from the later ramp, and fail unless the current stays inside to the end of a run well past 10 us.
-     - brief:bench:powerup
+     - The startup figure took the first entry into 1.0 to 2.0 mA. A core that passes through the window and falls back to its zero-current state, or sticks high, still passed.
+     - The startup figure is the last entry of the driver current into 1.0 to 2.0 mA, timed from the later supply ramp. The current must stay inside to the end of a run of 30 us or more, or the figure fails.
+     - brief:bench:powerup. The powerup bench is not written yet.
+
+3. Findings of the loop spike
+=============================
+
+The loop spike was a schematic run of the closed loop at the five corners, made after the plan review. The RF path, the driver array, the detector, its twin and every resistor were kit devices, while the reference, the inverting stage, the floor and the follower were behavioural, so start-up, mirror error and the follower's headroom and input range could not show.
+
+The table lists the seven findings of the loop spike. All figures in it come from that spike unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix (or the reason for none)
+     - Test or run
+   * - LS1
+     - A single transconductor of 12 uS with Cb as the dominant pole drives rpi plus RFEED, 15 to 25 kohm, in parallel with CIN. The loop gain fell to 1 or 2, and in the loop spike the driver stood at 0.633 mA against 1.58 mA at slow_hot, where the gain fell to -3.1 dB.
+     - Blocks iq_quiescent and gain_2g4
+     - A two-stage follower, with the dominant pole in the first stage and a PMOS output stage of 1 kohm or less. The gain requirement later moved to the whole follower (FS1).
+     - iq_quiescent in the sweep bench at five corners, and a run of the follower alone over its input range. The follower, the sweep bench and that run are not built yet.
+   * - LS2
+     - The driver input loads the termination, so v(RFIN) is 0.163 V at -5 dBm, and the detector's source resistance lowers its drive further. With A = 0.5 the settled ratio in the loop spike was 2.23 at slow_hot and 2.26 at fast_hot_low.
+     - Blocks ratio_m5dbm
+     - A is 0.6, with Rb of 667 ohm and RSH of 1 kohm. The loop spike's settled ratio rose to 2.73 and 2.66, held there by the 0.3 V floor. The hand model includes the loaded RFIN and the source resistance.
+     - ratio_m5dbm in the sweep bench at five corners, ratio_m5dbm_mc in the mc bench, and bessel_err at typ. None of these benches is written yet.
+   * - LS3
+     - Within one RF period of an abrupt step the running average jumps to the driver's own self-rectified current, before any loop can act. In the loop spike at typ it reached 6.9 mA against a final 5.2 mA at -5 dBm, and fell to 0.61 mA against 1.46 mA on the step down. The overshoot was 35 to 111 % in every case stepped.
+     - Blocks loop_overshoot
+     - No fix is known that keeps the onset row. Neither Cb nor the loop speed acts within one period, and a detector law matching self-rectification moves the onset to about -23.7 dBm at -40 C. The row stays binding and is expected to stay out of reach.
+     - loop_overshoot in the step bench at five corners, printed with its best figure and decided by analysis and three recorded attempts. The step bench is not written yet.
+   * - LS4
+     - With 2 kohm of follower output resistance and 1.4 MHz of unity gain, the step to -8 dBm took 118 ns at typ and 102 ns at fast_cold in the loop spike, and swung back by 40 % of the first peak at fast_cold. A step bench that steps only to -5 dBm still passes, because the driver clips there and the loop gain is low.
+     - Degrades settle
+     - 1 kohm of output resistance and 0.9 MHz of unity gain, which brought the worst settling of the steps to -8 dBm and the steps down to 74 ns in the loop spike. The follower is sized at the highest loop gain over the whole input range.
+     - settle_all in the step bench at five corners, over the steps from -30 dBm to -12, -10, -8 and -5 dBm and back. The step bench is not written yet.
+   * - LS5
+     - The loop spike gave 4.20 dB at slow_hot before layout, against the specification's limit of 4 dB. Wiring, the cmim bottom plates and the guard ring add capacitance at the base and the collector after extraction.
+     - Threatens gain_2g4 after extraction
+     - The hand sizing sets RL and the floor together. The layout keeps the base and collector wiring short and the cmim bottom plates off the collector, and CIN stays at 6 pF (CR2).
+     - gain_2g4 in the ac bench at five corners on the extracted core. The core and the ac bench are not built yet.
+   * - LS6
+     - A shorted Rb raises A from 0.6 to 1 and moves the onset by 4.4 dB. Computed from the loop spike's onset, the hot corners move from -16.4 to about -20.8 dBm, which stays inside the window.
+     - Weakens a required fault
+     - None is needed, because the onset row then fails at typ (-22.3 dBm) and at both cold corners (-24.4 and -24.5 dBm), and a row fails when any corner fails.
+     - The rb_short_onset fault at five corners, and the same case in the hand model's tests. The core and the hand model are not built yet, and the fault stays pending.
+   * - LS7
+     - At -5 dBm the set point sits on the floor and the driver saturates over part of each period, so its current answers VBIAS with about 5 mS against 55 mS at quiescent and creeps to its final value with a time constant of about 200 ns. The loop spike's first figures, read 150 to 200 ns after the step, understated the ratio (2.58 for 2.73 at slow_hot) and overstated the speed.
+     - Blocks settle at slow_hot
+     - The floor clamp's current is mirrored through a limiter into the first stage's tail and raises it up to five times, about 2.7 times the transconductance (RV5). Every bench holds -5 dBm for 0.7 us or more, until the current moves by less than 0.5 % over 100 ns (CR1).
+     - settle and settle_all in the step bench at slow_hot and typ against the settled final value, and ratio_m5dbm in the sweep bench from a settled -5 dBm level. Neither bench is written yet.
+
+loop_overshoot is expected to stay out of reach. Within one RF period of an abrupt step the running average jumps to the driver's own self-rectified current, before any loop can act, and in the loop spike this gave 35 to 111 % of overshoot. Neither Cb nor the loop speed acts inside one period. A detector law that matches self-rectification moves the onset to about -23.7 dBm at -40 C, outside the specification's onset window of -22 to -8 dBm. loop_overshoot therefore stays a binding row and is printed with its best figure. It is decided by analysis and three recorded attempts when the step bench is written.
+
+4. Findings of the review of the changed plan
+=============================================
+
+The plan as the loop spike left it was read once more, with only the specification and the plan at hand, by hand calculation. That review showed the faults below, and the plan was changed to fix each one.
+
+The table lists the findings RV1 to RV5. Their figures are hand estimates of that review unless a row names a spike.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix (or the reason for none)
+     - Test or run
+   * - RV1
+     - At balance both follower dividers draw the same current Id, the collector side's through RL and RS (8.165 kohm) and the replica side's through RREP (3.96 kohm with M = 24). The driver current becomes IQ - 25.5 Id, which with 2 uA per divider is -3.5 % at typ and 0.988 mA at slow_cold_low.
+     - Blocks iq_quiescent at slow_cold_low
+     - RS = (M - 1) RL with M = 50, so both sources are equal and the divider currents cancel within the rppd matching. The divider's pole joins the pole table.
+     - iq_quiescent at slow_cold_low in the sweep and mc benches, and a hand-model test that the shift stays below 0.5 % with the drawn divider. The benches and the hand model are not written yet.
+   * - RV2
+     - The loop gain grows 2.4 to 2.6 times from slow_hot at -30 dBm to fast_cold near -8 dBm, and a real first stage's gm over its compensation capacitor adds 1.49 times. The plan allowed 2.1 times, and a 6 MHz crossover at slow_hot leaves about 28 degrees at fast_cold near -8 dBm.
+     - Degrades settle_all and breaks the fix of DR7
+     - The follower is sized for 45 degrees at fast_cold near -8 dBm with ff MOS and bcs passives, and the 6 MHz floor is dropped. settle and settle_all at slow_hot hold the slow end, about 64 and 79 ns by hand at a 3.5 MHz crossover.
+     - settle_all in the step bench at five corners, and the follower's unity-gain frequency at ss and ff in the hand sizing. Neither is written yet.
+   * - RV3
+     - Extracted at 0.6 ms per point, the sweep, step set, mc and usage benches take about 4050 core seconds, 34 minutes on 2 cores. A powerup bench that carries RF for 30 us in 10 runs adds about 4.8 core hours.
+     - Breaks the 60 minute CI limit
+     - powerup runs with no RF input and a coarse step. The sweep takes 19 levels, the mc bench its short form, and each fault copy only the row it must fail.
+     - The measured time of each bench and of the whole CI run, recorded with each issue that adds a bench. Of these benches only npn exists so far.
+   * - RV4
+     - RREP hangs from VCC, so the PMOS output's k IDET must be turned into a sink by an NMOS mirror, a branch of 36 uA at -30 dBm with M = 24 that the budget left out. The total reached 186 uA at typ and 247 uA at fast_hot_low.
+     - Fails bias_current and breaks the fix of DR10
+     - M is 50, and the replica node sinks (1 - g) IQ / M from the reference and k IDET from the mirror. The follower's output stage is biased from a current that does not grow with temperature.
+     - bias_current in the sweep bench at five corners. The sweep bench is not written yet.
+   * - RV5
+     - The divider pole at 60 MHz or above allows the input pair only 24 fF of gate and wiring, so it sits in moderate inversion and five times its 10 uA tail gives only about 2.7 times its transconductance. A pair large enough for the whole five times moves the divider pole to about 6 MHz and leaves about 15 degrees at fast_cold near -8 dBm.
+     - Overstated the settling margin of the fix of LS7
+     - The boost is stated as five times the tail current and about 2.7 times the transconductance, with a limiter in the clamp mirror. With 2.7 times, the loop spike settled the step to -5 dBm in 2 to 44 ns.
+     - settle in the step bench at five corners with the drawn follower, including slow_cold_low and the step to each corner's point where the boost is whole. The follower and the step bench are not built yet.
+
+The same review also found the follower's output headroom at slow_cold_low, the base current at full drive, the detector_x4 fault with A = 0.6 and start-up in both supply orders sound.
+
+5. Findings of the follower spike
+=================================
+
+The follower spike was a transistor-level run of the follower on sg13_lv devices, with ideal bias currents and a behavioural floor clamp, alone and in the loop at the five corners. It did not cover start-up, mismatch, the transistor clamp or the crossed corners.
+
+The table lists the four findings of the follower spike.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix (or the reason for none)
+     - Test or run
+   * - FS1
+     - A PMOS pair small enough for the divider pole, with L = 0.5 um, gave 28.5 to 29.4 dB at its gates in the follower spike, about 21 dB from the set point after the 0.4 divider. The kit's long-channel NMOS reaches a gm/gds of only 30 to 40, so no first stage reaches 45 dB.
+     - Blocks the follower as first planned
+     - The requirement moves to the whole follower, 40 dB or more and 1 mV or less of offset at the set point. The follower spike gave 41.2 to 44.3 dB and 0.8 to 1.7 mV, so the offset must still come down.
+     - The follower alone at five corners, and iq_quiescent in the sweep and mc benches. The follower and these runs are not built yet.
+   * - FS2
+     - At -5 dBm the driver saturates on the floor and draws 46 to 76 uA of base current. A PMOS source follower biased at 40 uA cuts off there, and its first version in the follower spike gave only 27 dB and 1.45 kohm.
+     - Blocks ratio_m5dbm and settle
+     - A common-source PMOS output into a 50 uA sink sources any base current. In the follower spike it reached VDD minus 6 to 11 mV with 718 to 993 ohm at 1 MHz.
+     - ratio_m5dbm in the sweep bench and settle in the step bench, at slow_hot and fast_hot_low. Neither bench is written yet.
+   * - FS3
+     - With 240 and 160 kohm of rppd, the divider's own capacitance of about 30 fF at the gate node put its pole at 32 to 39 MHz in the follower spike. At 60 MHz it was 6.5 dB down with 61 degrees of lag, where gavbias architecture, section 5.3, asks for a flat divider.
+     - Degrades settle_all
+     - A cmim of about 31 fF across each upper resistor compensates the divider. In the follower spike it was then flat within 0.5 dB and 1 degree to 60 MHz at every corner.
+     - The follower alone over frequency at five corners, and settle_all in the step bench at fast_cold. Neither is built yet.
+   * - FS4
+     - The follower with its mirrors, a 50 uA output sink and the dividers drew about 83 uA at typ in the follower spike, against 50 uA in the budget. The block then reaches about 160 uA at typ.
+     - Degrades bias_current
+     - The budget is restated at 160 uA at typ and about 185 uA at fast_hot_low, with the follower biased from currents that do not grow with temperature. bias_current is a stretch row and gates nothing.
+     - bias_current in the sweep bench at five corners. The sweep bench is not written yet.
+
+6. Findings of the reference spike
+==================================
+
+The reference spike was a transistor-level run of the PTAT reference with its start-up branch. It ran at the five corners from 0 V in both supply orders, and over 30 mismatch seeds at typ.
+
+The table lists the three findings of the reference spike.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix (or the reason for none)
+     - Test or run
+   * - RF1
+     - With rppd alone the reference followed T over the sheet resistance within -1.24 % at slow_cold_low and +1.09 % at fast_hot_low in the reference spike. The cause is the temperature coefficient of nf, 1.5e-4/K in the npn13G2 card. An rsil segment cancelled it, but rsil is not one of the five primitives.
+     - Threatens iq_quiescent at slow_cold_low and fast_hot_low
+     - A small correction current set by rppd and a Vbe cancels the slope where needed, within the primitives. The internal target is 0.5 % or less (gavbias architecture, section 5.1).
+     - iq_quiescent in the sweep bench at slow_cold_low and fast_hot_low, and the reference alone at five corners in the hand sizing's check run. The reference and both runs are not built yet.
+   * - RF2
+     - With the core off, PMOS leakage holds the top of the diode at about 0.3 V. In the reference spike a start-up branch that senses that node stopped injecting, and four corners stayed at zero current.
+     - Blocks startup
+     - The branch senses a PMOS copy of the core current against a weak NMOS sink. The reference spike then started in 1.0 to 1.6 us at every corner in both supply orders.
+     - startup in the powerup bench at five corners in both supply orders. The powerup bench is not written yet and stays pending as brief:bench:powerup.
+   * - RF3
+     - In the reference spike an NPN output mirror lost up to 0.91 % to base current at slow_hot. The kit's HBT mismatch of 10 % of area per instance gave it a spread of 6.4 % at typ over 30 seeds, against 2.4 % with MOS and rppd mismatch alone.
+     - Degrades iq_quiescent and iq_quiescent_mc
+     - NMOS output mirrors.
+     - iq_quiescent_mc in the mc bench over 30 seeds. The mirrors and the mc bench are not built yet.
+
+7. Findings of the consistency review
+=====================================
+
+The consistency review was one more reading of the whole revised plan after the three spikes, for numbers and rules that no longer agreed. Each of its five findings was fixed in the plan.
+
+The table lists the findings CR1 to CR5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix (or the reason for none)
+     - Test or run
+   * - CR1
+     - The CI budget's sweep, step and mc runs were set before -5 dBm had to be held to its settled value. With a 1.5 us hold the total came to about 6800 core seconds, 57 minutes on 2 cores.
+     - Breaks the 40 minute budget of the signoff run
+     - With the boost, the follower spike's transistor follower came within 0.5 % of the final value 150 to 560 ns after the step, so the hold is 0.7 us. Runs use 20 points per RF period once one corner matches a run at 40 within 0.1 %, and the budget comes to about 31 minutes on 2 cores.
+     - The measured time of each bench and of the whole CI run, recorded with each issue that adds a bench. Of these benches only npn exists so far.
+   * - CR2
+     - The 4.3 dB that the hand sizing must show at slow_hot was reached only with CIN and COUT of 10 pF. With a 10 pF CIN the loop spike's step to -12 dBm at slow_hot took 111 ns and its step to -8 dBm at fast_cold swung twice, and the cmim_cin row (5.28 to 6.72 pF) cannot pass.
+     - Blocks settle_all at slow_hot
+     - CIN stays at 6 pF. COUT of 10 pF and a 2.5 ohm ballast per finger, both outside the loop, gave 4.29 dB at slow_hot in the loop spike, and about 4.35 dB with the operating point on target.
+     - The 2.5 ohm ballast is drawn in npn_array_driver, and npn_re_eff in the npn bench measures that array. The gain check waits for the ac bench, and settle_all at slow_hot for the step bench, which are not written yet.
+   * - CR3
+     - With RREP matched to 1 %, 2 mV of follower offset over a drop of 0.187 V at -40 C, 3 % of k mirror error times g and 0.5 % of divider residual, the quiescent current at slow_cold_low came to 0.9955 mA. With the uncancelled bend of RF1, fast_hot_low reached 2.020 mA.
+     - Blocks iq_quiescent at slow_cold_low or fast_hot_low
+     - Internal targets tighter than the characterisation rows sum to about 2.6 %, against margins of 4.1 and 4.3 % at the two ends (gavbias architecture, section 5.1). The k mirror is checked at 4.4 uA and the design's drain voltages.
+     - iq_quiescent in the sweep bench at slow_cold_low and fast_hot_low, and the hand sizing's budget at both ends. The mirrors, the sweep bench and the hand sizing are not built yet.
+   * - CR4
+     - The second form of the detector_x4 fault scales QDET and its twin QDREF together. It cannot fail the onset row in this circuit.
+     - A planned check that could not fail
+     - The second form is dropped. The detector_x4 fault scales QDET alone, which fails iq_quiescent and ratio_m5dbm.
+     - Analysis in place of a test. QDREF is diode-connected and fed ID0, and QDET copies it by their area ratio, so scaling both by four leaves IDET equal to ID0 and g at 0.6 and moves A by about 0.005. No row fails, so the project keeps no test that expects this second form to fail. The detector_x4 fault itself is added with the core and stays pending until then.
+   * - CR5
+     - RREP (29 uA) and both dividers draw from VCC, so a figure of VDD current alone read about 126 uA for a spend of 160 uA at typ.
+     - Misstates a stretch row
+     - bias_current is VDD current plus VCC current less the driver's collector current.
+     - bias_current in the sweep bench against a hand sum of the branches at typ. The sweep bench is not written yet.

@@ -9,6 +9,7 @@ from dataclasses import dataclass
 
 import pytest
 
+from gavbias import kit
 from gavbias.cells import registry
 from gavbias.cells.npn_array import NpnArray
 from gavbias.units import Micrometre, Ohm
@@ -51,7 +52,7 @@ def test_driver_array_matches_hand_count(table: registry.Table) -> None:
     assert ports == ["C", "B", "E", "VSS"]
     transistors = [line for line in lines if line.model == "npn13G2"]
     ballasts    = [line for line in lines if line.model == "rppd"]
-    assert len(transistors) == 8 and len(ballasts) == 8 and len(lines) == 16
+    assert len(transistors) == 8 and len(ballasts) == 16 and len(lines) == 24
 
     # one private emitter node per finger
     emitters = [line.nodes[2] for line in transistors]
@@ -60,12 +61,47 @@ def test_driver_array_matches_hand_count(table: registry.Table) -> None:
         assert len(line.nodes) == 4 and line.nodes[:2] == ["C", "B"] and line.nodes[3] == "VSS"
         assert line.params["Nx"] == "4"
 
-    # each ballast from its emitter node to E
-    assert sorted(line.nodes[0] for line in ballasts) == sorted(emitters)
+    # two strips from each emitter node to E
+    assert sorted(line.nodes[0] for line in ballasts) == sorted(emitters * 2)
     for line in ballasts:
         assert line.nodes[1:] == ["E", "VSS"]
         assert (line.params["w"], line.params["l"]) == ("40u", "0.5u")
 
+    assert not re.search(r"\bm\s*=", text, re.IGNORECASE)
+
+
+def test_driver_ballast_per_finger_by_hand(table: registry.Table) -> None:
+    _, lines = parse(write_subcircuit(registry.subcircuit(table["npn_array_driver"], table)))
+    strips = [line for line in lines if line.model == "rppd" and line.nodes[0] == "e1"]
+
+    # 260 ohm/sq over 0.5/40 sq is 3.25 ohm, and 2 x 35 ohm um over 40 um is 1.75 ohm
+    each = [kit.rppd_resistance(float(line.params["w"].rstrip("u")), float(line.params["l"].rstrip("u")))
+            for line in strips]
+    assert each == pytest.approx([5.0, 5.0])
+    assert 1.0 / sum(1.0 / value for value in each) == pytest.approx(2.5)
+
+
+def test_detector_pair_matches_hand_count(table: registry.Table) -> None:
+    text = write_subcircuit(registry.subcircuit(table["npn_array_detector"], table))
+    ports, lines = parse(text)
+
+    assert ports == ["C1", "B1", "C2", "B2", "E", "VSS"]
+    transistors = [line for line in lines if line.model == "npn13G2"]
+    ballasts    = [line for line in lines if line.model == "rppd"]
+    assert len(transistors) == 8 and len(ballasts) == 8 and len(lines) == 16
+
+    # ABBAABBA along the row, four single-emitter fingers each
+    owners = "".join("A" if line.nodes[:2] == ["C1", "B1"] else "B" for line in transistors)
+    assert owners == "ABBAABBA"
+    for line in transistors:
+        assert line.nodes[:2] in (["C1", "B1"], ["C2", "B2"]) and line.nodes[3] == "VSS"
+        assert line.params["Nx"] == "1"
+
+    # every finger has its own ballast into the shared emitter bus
+    emitters = [line.nodes[2] for line in transistors]
+    assert len(set(emitters)) == 8
+    assert sorted(line.nodes[0] for line in ballasts) == sorted(emitters)
+    assert all(line.nodes[1:] == ["E", "VSS"] for line in ballasts)
     assert not re.search(r"\bm\s*=", text, re.IGNORECASE)
 
 
@@ -93,12 +129,14 @@ def test_multiplier_is_refused(key: str) -> None:
 # Ballast length
 # ----------------------------------------------------------------------------
 
-# 260 ohm/sq times l/w plus 35 ohm um at each end over w.
-@pytest.mark.parametrize("ballast, width, length", [
-    (5.0,    40.0,  0.5),
-    (50.0,   4.0,   0.5),
-    (66.75,  40.0,  10.0),
+# 260 ohm/sq times l/w plus 35 ohm um at each end over w, for each strip.
+@pytest.mark.parametrize("ballast, strips, width, length", [
+    (5.0,     1,  40.0,  0.5),
+    (2.5,     2,  40.0,  0.5),
+    (50.0,    1,  4.0,   0.5),
+    (66.75,   1,  40.0,  10.0),
+    (33.375,  2,  40.0,  10.0),
 ])
-def test_ballast_length_by_hand(ballast: float, width: float, length: float) -> None:
-    cell = NpnArray("hand", 1, 1, Ohm(ballast), Micrometre(width), Micrometre(0.6), Micrometre(1.0))
+def test_ballast_length_by_hand(ballast: float, strips: int, width: float, length: float) -> None:
+    cell = NpnArray("hand", 1, 1, 1, Ohm(ballast), strips, Micrometre(width), Micrometre(0.6), Micrometre(1.0))
     assert cell.ballast_length() == pytest.approx(length, abs=1e-9)

@@ -8,7 +8,7 @@ import pytest
 
 from gavbias.cells import registry
 from gavbias.cells.npn_array import NpnArray
-from gavbias.draw.npn_array import check_columns
+from gavbias.draw.npn_array import check_base_jogs, check_columns
 from gavbias.draw.plan import Plan, Rect, bounding
 from gavbias.errors import ParameterError
 
@@ -19,15 +19,36 @@ WIRE_SPACE = 600
 # Emitter columns
 # ----------------------------------------------------------------------------
 
-def test_driver_emitter_columns_keep_wire_space(table: registry.Table) -> None:
-    plan  = registry.plan(table["npn_array_driver"], table)
-    bus   = next(pin.rect for pin in plan.pins if pin.name == "E")
-    spans = sorted({(shape.rect.left, shape.rect.right) for shape in plan.shapes
-                    if shape.layer == "Metal2" and shape.rect != bus})
+def metal2_spans(plan: Plan, *excluded: str) -> list[tuple[int, int]]:
+    """Distinct x spans of the Metal2 shapes that no excluded pin covers."""
+    buses = [pin.rect for pin in plan.pins if pin.name in excluded]
+    return sorted({(shape.rect.left, shape.rect.right) for shape in plan.shapes
+                   if shape.layer == "Metal2" and shape.rect not in buses})
 
-    assert len(spans) == 8
+
+def test_driver_emitter_columns_keep_wire_space(table: registry.Table) -> None:
+    spans = metal2_spans(registry.plan(table["npn_array_driver"], table), "E")
+
+    # two columns under each of the 8 fingers, one for each ballast strip
+    assert len(spans) == 16
     for (_, right), (left, _) in zip(spans, spans[1:]):
         assert left - right >= WIRE_SPACE
+
+
+def test_detector_via_pads_keep_wire_space(table: registry.Table) -> None:
+    spans = metal2_spans(registry.plan(table["npn_array_detector"], table), "E", "C2")
+
+    # one emitter column under each of the 8 fingers, and a base via pad beside each of QDREF's 4
+    assert len(spans) == 12
+    for (_, right), (left, _) in zip(spans, spans[1:]):
+        assert left - right >= WIRE_SPACE
+
+
+def test_detector_buses_lie_on_their_metals(table: registry.Table) -> None:
+    plan = registry.plan(table["npn_array_detector"], table)
+    assert {pin.name: pin.layer for pin in plan.pins} == {
+        "C1": "Metal1", "B1": "Metal1", "C2": "Metal2", "B2": "Metal3", "E": "Metal2", "VSS": "Metal1",
+    }
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -44,6 +65,54 @@ def test_check_columns_at_wire_space(table: registry.Table, gap: int, fails: boo
             check_columns(driver, columns)
     else:
         check_columns(driver, columns)
+
+
+@pytest.mark.parametrize("gap, fails", [(599, True), (600, False)])
+def test_check_base_jogs_at_wire_space(table: registry.Table, gap: int, fails: bool) -> None:
+    detector = table["npn_array_detector"]
+    assert isinstance(detector, NpnArray)
+    bases = [Rect(0, 0, 2000, 240), Rect(5000, 0, 7000, 240)]
+    jogs  = {0: 5000 - gap}
+
+    if fails:
+        with pytest.raises(ParameterError):
+            check_base_jogs(detector, bases, jogs)
+    else:
+        check_base_jogs(detector, bases, jogs)
+
+
+# ----------------------------------------------------------------------------
+# Common centroid of the detector pair
+# ----------------------------------------------------------------------------
+
+def centroids(xs: list[int], owners: list[int]) -> list[float]:
+    return [sum(x for x, owner in zip(xs, owners) if owner == device) / owners.count(device)
+            for device in sorted(set(owners))]
+
+
+def test_detector_pair_shares_one_centroid(table: registry.Table) -> None:
+    detector = table["npn_array_detector"]
+    assert isinstance(detector, NpnArray)
+    plan = registry.plan(detector, table)
+    xs   = [device.x for device in plan.devices if device.pcell == "npn13G2"]
+    order = detector.order()
+
+    assert len(xs) == len(order) == 8 and xs == sorted(xs)
+    assert order.count(0) == order.count(1) == 4
+    first, second = centroids(xs, order)
+    assert first == second
+
+
+def test_centroid_check_sees_a_swapped_pair(table: registry.Table) -> None:
+    detector = table["npn_array_detector"]
+    assert isinstance(detector, NpnArray)
+    xs = [device.x for device in registry.plan(detector, table).devices if device.pcell == "npn13G2"]
+
+    # the first two fingers exchanged, ABBA becomes BABA at one end
+    swapped = detector.order()
+    swapped[0], swapped[1] = swapped[1], swapped[0]
+    first, second = centroids(xs, swapped)
+    assert first != second
 
 
 # ----------------------------------------------------------------------------

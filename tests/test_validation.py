@@ -34,34 +34,43 @@ def edited(rows: Rows, cell: str, changes: dict[str, Any]) -> Rows:
 # Limits
 # ----------------------------------------------------------------------------
 
-# Ballast limits hold at the row's own width, 40 um for the driver and 4 um for the
-# detector. A 0.5 um wide rppd spans only 400 to 500 ohm, so that row takes 450 ohm.
+# Ballast limits hold per finger at the row's own width and strip count, two
+# strips of 40 um for the driver and one of 4 um for the detector. A 0.5 um
+# wide rppd spans only 400 to 500 ohm, so that row takes 450 ohm on one strip.
+# Under a 40 um strip the outer single-emitter fingers overlap its terminal by
+# only 0.8 um, room for one emitter column, so that row takes one strip.
 EDGES = [
-    # cell      field            inside        past           other fields
-    (DRIVER,    "fingers",       1,            0,             {}),
-    (DRIVER,    "fingers",       16,           17,            {}),
-    (DRIVER,    "emitters",      1,            0,             {}),
-    (DRIVER,    "emitters",      10,           11,            {}),
-    (DRIVER,    "ballast_width", "0.5 um",     "0.499 um",    {"ballast": "450 ohm"}),
-    (DRIVER,    "ballast_width", "50 um",      "50.001 um",   {}),
-    (DRIVER,    "ring_width",    "0.3 um",     "0.299 um",    {}),
-    (DRIVER,    "ring_width",    "5 um",       "5.001 um",    {}),
-    (DRIVER,    "ring_space",    "0.6 um",     "0.599 um",    {}),
-    (DRIVER,    "ring_space",    "10 um",      "10.001 um",   {}),
-    (DRIVER,    "ballast",       "5 ohm",      "4.99 ohm",    {}),
-    (DRIVER,    "ballast",       "66.75 ohm",  "66.76 ohm",   {}),
-    (DETECTOR,  "ballast",       "50 ohm",     "49.99 ohm",   {}),
-    (DETECTOR,  "ballast",       "500 ohm",    "500.01 ohm",  {}),
-    (RING,      "inner_space",   "0.6 um",     "0.599 um",    {}),
-    (RING,      "inner_space",   "20 um",      "20.001 um",   {}),
-    (RING,      "ptap_width",    "0.3 um",     "0.299 um",    {}),
-    (RING,      "ptap_width",    "5 um",       "5.001 um",    {}),
-    (RING,      "well_space",    "0.3 um",     "0.299 um",    {}),
-    (RING,      "well_space",    "5 um",       "5.001 um",    {}),
-    (RING,      "ntap_width",    "0.3 um",     "0.299 um",    {}),
-    (RING,      "ntap_width",    "5 um",       "5.001 um",    {}),
+    # cell      field             inside        past           other fields
+    (DRIVER,    "devices",        1,            0,             {}),
+    (DETECTOR,  "devices",        2,            3,             {}),
+    (DRIVER,    "fingers",        1,            0,             {}),
+    (DRIVER,    "fingers",        16,           17,            {}),
+    (DETECTOR,  "fingers",        8,            10,            {}),
+    (DETECTOR,  "fingers",        2,            3,             {}),
+    (DRIVER,    "emitters",       1,            0,             {"ballast": "5 ohm", "ballast_strips": 1}),
+    (DRIVER,    "emitters",       10,           11,            {}),
+    (DRIVER,    "ballast_strips", 1,            0,             {"ballast": "5 ohm"}),
+    (DRIVER,    "ballast_strips", 4,            5,             {}),
+    (DRIVER,    "ballast_width",  "0.5 um",     "0.499 um",    {"ballast": "450 ohm", "ballast_strips": 1}),
+    (DRIVER,    "ballast_width",  "50 um",      "50.001 um",   {}),
+    (DRIVER,    "ring_width",     "0.3 um",     "0.299 um",    {}),
+    (DRIVER,    "ring_width",     "5 um",       "5.001 um",    {}),
+    (DRIVER,    "ring_space",     "0.6 um",     "0.599 um",    {}),
+    (DRIVER,    "ring_space",     "10 um",      "10.001 um",   {}),
+    (DRIVER,    "ballast",        "2.5 ohm",    "2.49 ohm",    {}),
+    (DRIVER,    "ballast",        "33.375 ohm", "33.38 ohm",   {}),
+    (DETECTOR,  "ballast",        "50 ohm",     "49.99 ohm",   {}),
+    (DETECTOR,  "ballast",        "500 ohm",    "500.01 ohm",  {}),
+    (RING,      "inner_space",    "0.6 um",     "0.599 um",    {}),
+    (RING,      "inner_space",    "20 um",      "20.001 um",   {}),
+    (RING,      "ptap_width",     "0.3 um",     "0.299 um",    {}),
+    (RING,      "ptap_width",     "5 um",       "5.001 um",    {}),
+    (RING,      "well_space",     "0.3 um",     "0.299 um",    {}),
+    (RING,      "well_space",     "5 um",       "5.001 um",    {}),
+    (RING,      "ntap_width",     "0.3 um",     "0.299 um",    {}),
+    (RING,      "ntap_width",     "5 um",       "5.001 um",    {}),
 ]
-EDGE_IDS = [f"{field}={inside}" for _, field, inside, _, _ in EDGES]
+EDGE_IDS = [f"{cell}-{field}={inside}" for cell, field, inside, _, _ in EDGES]
 
 
 @pytest.mark.parametrize("cell, field, inside, past, others", EDGES, ids=EDGE_IDS)
@@ -87,15 +96,18 @@ def test_value_just_past_fails(rows: Rows, write_table: TableWriter,
 # ----------------------------------------------------------------------------
 
 GARBLED = [
-    pytest.param(DRIVER, "ballast", "5 um", "5 ohm to 66.75 ohm", id="ballast-in-um"),
-    pytest.param(DRIVER, "ballast", "five ohm", "5 ohm to 66.75 ohm", id="ballast-in-words"),
+    pytest.param(DRIVER, "ballast", "5 um", "2.5 ohm to 33.38 ohm", id="ballast-in-um"),
+    pytest.param(DRIVER, "ballast", "five ohm", "2.5 ohm to 33.38 ohm", id="ballast-in-words"),
     pytest.param(DRIVER, "ballast_width", "40 ohm", "0.5 um to 50 um", id="width-in-ohm"),
     pytest.param(DRIVER, "ring_width", 0.6, "0.3 um to 5 um", id="bare-float"),
     pytest.param(DRIVER, "ring_space", "1", "0.6 um to 10 um", id="bare-number-text"),
     pytest.param(DRIVER, "emitters", "4", "1 to 10", id="int-as-text"),
     pytest.param(DRIVER, "fingers", True, "1 to 16", id="int-as-bool"),
+    pytest.param(DRIVER, "devices", 1.0, "1 to 2", id="devices-as-float"),
+    pytest.param(DRIVER, "ballast_strips", "two", "1 to 4", id="strips-in-words"),
     pytest.param(RING, "inner_space", MISSING, "0.6 um to 20 um", id="missing"),
-    pytest.param(DRIVER, "ballast", MISSING, "5 ohm to 66.75 ohm", id="missing-ballast"),
+    pytest.param(DRIVER, "ballast", MISSING, "2.5 ohm to 33.38 ohm", id="missing-ballast"),
+    pytest.param(DETECTOR, "devices", MISSING, "1 to 2", id="missing-devices"),
     pytest.param(DRIVER, "ballast_width", "forty um", "0.5 um to 50 um", id="width-in-words"),
 ]
 

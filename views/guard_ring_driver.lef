@@ -8,13 +8,13 @@ MACRO guard_ring_driver
   CLASS BLOCK ;
   FOREIGN guard_ring_driver 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 108.900 BY 35.090 ;
+  SIZE 108.900 BY 44.370 ;
   PIN C
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.875 27.640 101.025 29.640 ;
+        RECT 7.875 36.920 101.025 38.920 ;
     END
   END C
   PIN B
@@ -22,7 +22,7 @@ MACRO guard_ring_driver
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.825 17.330 101.075 19.330 ;
+        RECT 7.825 26.610 101.075 28.610 ;
     END
   END B
   PIN VSS
@@ -46,21 +46,21 @@ MACRO guard_ring_driver
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 10.825 5.450 98.075 7.450 ;
+        RECT 9.970 5.450 98.930 7.450 ;
     END
   END E
   OBS
       LAYER Metal1 ;
-        RECT 0.310 0.910 0.910 34.180 ;
-        RECT 0.310 34.180 107.990 34.780 ;
-        RECT 2.220 2.820 2.820 32.270 ;
-        RECT 2.220 32.270 106.080 32.870 ;
+        RECT 0.310 0.910 0.910 43.460 ;
+        RECT 0.310 43.460 107.990 44.060 ;
+        RECT 2.220 2.820 2.820 41.550 ;
+        RECT 2.220 41.550 106.080 42.150 ;
         RECT 3.850 3.850 105.050 4.450 ;
-        RECT 3.850 4.450 4.450 30.640 ;
-        RECT 3.850 30.640 104.450 31.240 ;
-        RECT 7.825 19.330 15.325 22.240 ;
-        RECT 7.875 24.280 15.275 27.640 ;
-        RECT 8.450 22.475 9.150 24.030 ;
+        RECT 3.850 4.450 4.450 39.920 ;
+        RECT 3.850 39.920 104.450 40.520 ;
+        RECT 7.825 28.610 15.325 31.520 ;
+        RECT 7.875 33.560 15.275 36.920 ;
+        RECT 8.450 31.755 9.150 33.310 ;
         RECT 9.970 8.230 49.930 8.530 ;
         RECT 9.970 9.290 49.930 9.590 ;
         RECT 9.970 10.550 49.930 10.850 ;
@@ -69,31 +69,39 @@ MACRO guard_ring_driver
         RECT 9.970 13.930 49.930 14.230 ;
         RECT 9.970 15.190 49.930 15.490 ;
         RECT 9.970 16.250 49.930 16.550 ;
-        RECT 10.300 22.475 11.000 24.030 ;
-        RECT 12.150 22.475 12.850 24.030 ;
-        RECT 14.000 22.475 14.700 24.030 ;
-        RECT 20.075 19.330 27.575 22.240 ;
-        RECT 20.125 24.280 27.525 27.640 ;
-        RECT 20.700 22.475 21.400 24.030 ;
-        RECT 22.550 22.475 23.250 24.030 ;
-        RECT 24.400 22.475 25.100 24.030 ;
-        RECT 26.250 22.475 26.950 24.030 ;
-        RECT 32.325 19.330 39.825 22.240 ;
-        RECT 32.375 24.280 39.775 27.640 ;
-        RECT 32.950 22.475 33.650 24.030 ;
-        RECT 34.800 22.475 35.500 24.030 ;
-        RECT 36.650 22.475 37.350 24.030 ;
-        RECT 38.500 22.475 39.200 24.030 ;
-        RECT 44.575 19.330 52.075 22.240 ;
-        RECT 44.625 24.280 52.025 27.640 ;
-        RECT 45.200 22.475 45.900 24.030 ;
-        RECT 47.050 22.475 47.750 24.030 ;
-        RECT 48.900 22.475 49.600 24.030 ;
-        RECT 50.750 22.475 51.450 24.030 ;
+        RECT 9.970 17.510 49.930 17.810 ;
+        RECT 9.970 18.570 49.930 18.870 ;
+        RECT 9.970 19.830 49.930 20.130 ;
+        RECT 9.970 20.890 49.930 21.190 ;
+        RECT 9.970 22.150 49.930 22.450 ;
+        RECT 9.970 23.210 49.930 23.510 ;
+        RECT 9.970 24.470 49.930 24.770 ;
+        RECT 9.970 25.530 49.930 25.830 ;
+        RECT 10.300 31.755 11.000 33.310 ;
+        RECT 12.150 31.755 12.850 33.310 ;
+        RECT 14.000 31.755 14.700 33.310 ;
+        RECT 20.075 28.610 27.575 31.520 ;
+        RECT 20.125 33.560 27.525 36.920 ;
+        RECT 20.700 31.755 21.400 33.310 ;
+        RECT 22.550 31.755 23.250 33.310 ;
+        RECT 24.400 31.755 25.100 33.310 ;
+        RECT 26.250 31.755 26.950 33.310 ;
+        RECT 32.325 28.610 39.825 31.520 ;
+        RECT 32.375 33.560 39.775 36.920 ;
+        RECT 32.950 31.755 33.650 33.310 ;
+        RECT 34.800 31.755 35.500 33.310 ;
+        RECT 36.650 31.755 37.350 33.310 ;
+        RECT 38.500 31.755 39.200 33.310 ;
+        RECT 44.575 28.610 52.075 31.520 ;
+        RECT 44.625 33.560 52.025 36.920 ;
+        RECT 45.200 31.755 45.900 33.310 ;
+        RECT 47.050 31.755 47.750 33.310 ;
+        RECT 48.900 31.755 49.600 33.310 ;
+        RECT 50.750 31.755 51.450 33.310 ;
         RECT 53.450 2.820 55.450 3.850 ;
-        RECT 56.825 19.330 64.325 22.240 ;
-        RECT 56.875 24.280 64.275 27.640 ;
-        RECT 57.450 22.475 58.150 24.030 ;
+        RECT 56.825 28.610 64.325 31.520 ;
+        RECT 56.875 33.560 64.275 36.920 ;
+        RECT 57.450 31.755 58.150 33.310 ;
         RECT 58.970 8.230 98.930 8.530 ;
         RECT 58.970 9.290 98.930 9.590 ;
         RECT 58.970 10.550 98.930 10.850 ;
@@ -102,55 +110,79 @@ MACRO guard_ring_driver
         RECT 58.970 13.930 98.930 14.230 ;
         RECT 58.970 15.190 98.930 15.490 ;
         RECT 58.970 16.250 98.930 16.550 ;
-        RECT 59.300 22.475 60.000 24.030 ;
-        RECT 61.150 22.475 61.850 24.030 ;
-        RECT 63.000 22.475 63.700 24.030 ;
-        RECT 69.075 19.330 76.575 22.240 ;
-        RECT 69.125 24.280 76.525 27.640 ;
-        RECT 69.700 22.475 70.400 24.030 ;
-        RECT 71.550 22.475 72.250 24.030 ;
-        RECT 73.400 22.475 74.100 24.030 ;
-        RECT 75.250 22.475 75.950 24.030 ;
-        RECT 81.325 19.330 88.825 22.240 ;
-        RECT 81.375 24.280 88.775 27.640 ;
-        RECT 81.950 22.475 82.650 24.030 ;
-        RECT 83.800 22.475 84.500 24.030 ;
-        RECT 85.650 22.475 86.350 24.030 ;
-        RECT 87.500 22.475 88.200 24.030 ;
-        RECT 93.575 19.330 101.075 22.240 ;
-        RECT 93.625 24.280 101.025 27.640 ;
-        RECT 94.200 22.475 94.900 24.030 ;
-        RECT 96.050 22.475 96.750 24.030 ;
-        RECT 97.900 22.475 98.600 24.030 ;
-        RECT 99.750 22.475 100.450 24.030 ;
-        RECT 104.450 4.450 105.050 31.240 ;
-        RECT 106.080 2.820 106.680 32.870 ;
-        RECT 107.990 0.910 108.590 34.780 ;
+        RECT 58.970 17.510 98.930 17.810 ;
+        RECT 58.970 18.570 98.930 18.870 ;
+        RECT 58.970 19.830 98.930 20.130 ;
+        RECT 58.970 20.890 98.930 21.190 ;
+        RECT 58.970 22.150 98.930 22.450 ;
+        RECT 58.970 23.210 98.930 23.510 ;
+        RECT 58.970 24.470 98.930 24.770 ;
+        RECT 58.970 25.530 98.930 25.830 ;
+        RECT 59.300 31.755 60.000 33.310 ;
+        RECT 61.150 31.755 61.850 33.310 ;
+        RECT 63.000 31.755 63.700 33.310 ;
+        RECT 69.075 28.610 76.575 31.520 ;
+        RECT 69.125 33.560 76.525 36.920 ;
+        RECT 69.700 31.755 70.400 33.310 ;
+        RECT 71.550 31.755 72.250 33.310 ;
+        RECT 73.400 31.755 74.100 33.310 ;
+        RECT 75.250 31.755 75.950 33.310 ;
+        RECT 81.325 28.610 88.825 31.520 ;
+        RECT 81.375 33.560 88.775 36.920 ;
+        RECT 81.950 31.755 82.650 33.310 ;
+        RECT 83.800 31.755 84.500 33.310 ;
+        RECT 85.650 31.755 86.350 33.310 ;
+        RECT 87.500 31.755 88.200 33.310 ;
+        RECT 93.575 28.610 101.075 31.520 ;
+        RECT 93.625 33.560 101.025 36.920 ;
+        RECT 94.200 31.755 94.900 33.310 ;
+        RECT 96.050 31.755 96.750 33.310 ;
+        RECT 97.900 31.755 98.600 33.310 ;
+        RECT 99.750 31.755 100.450 33.310 ;
+        RECT 104.450 4.450 105.050 40.520 ;
+        RECT 106.080 2.820 106.680 42.150 ;
+        RECT 107.990 0.910 108.590 44.060 ;
       LAYER Metal2 ;
-        RECT 7.875 22.475 15.275 24.030 ;
-        RECT 10.825 7.450 12.325 15.485 ;
-        RECT 10.825 16.255 12.325 22.475 ;
-        RECT 20.125 22.475 27.525 24.030 ;
-        RECT 23.075 7.450 24.575 13.165 ;
-        RECT 23.075 13.935 24.575 22.475 ;
-        RECT 32.375 22.475 39.775 24.030 ;
-        RECT 35.325 7.450 36.825 10.845 ;
-        RECT 35.325 11.615 36.825 22.475 ;
-        RECT 44.625 22.475 52.025 24.030 ;
-        RECT 47.575 7.450 49.075 8.525 ;
-        RECT 47.575 9.295 49.075 22.475 ;
-        RECT 56.875 22.475 64.275 24.030 ;
-        RECT 59.825 7.450 61.325 15.485 ;
-        RECT 59.825 16.255 61.325 22.475 ;
-        RECT 69.125 22.475 76.525 24.030 ;
-        RECT 72.075 7.450 73.575 13.165 ;
-        RECT 72.075 13.935 73.575 22.475 ;
-        RECT 81.375 22.475 88.775 24.030 ;
-        RECT 84.325 7.450 85.825 10.845 ;
-        RECT 84.325 11.615 85.825 22.475 ;
-        RECT 93.625 22.475 101.025 24.030 ;
-        RECT 96.575 7.450 98.075 8.525 ;
-        RECT 96.575 9.295 98.075 22.475 ;
+        RECT 7.875 31.755 15.275 33.310 ;
+        RECT 9.970 7.450 11.470 24.765 ;
+        RECT 9.970 25.535 11.470 31.755 ;
+        RECT 12.070 7.450 13.570 22.445 ;
+        RECT 12.070 23.215 13.570 31.755 ;
+        RECT 20.125 31.755 27.525 33.310 ;
+        RECT 22.025 7.450 23.525 20.125 ;
+        RECT 22.025 20.895 23.525 31.755 ;
+        RECT 24.125 7.450 25.625 17.805 ;
+        RECT 24.125 18.575 25.625 31.755 ;
+        RECT 32.375 31.755 39.775 33.310 ;
+        RECT 34.275 7.450 35.775 15.485 ;
+        RECT 34.275 16.255 35.775 31.755 ;
+        RECT 36.375 7.450 37.875 13.165 ;
+        RECT 36.375 13.935 37.875 31.755 ;
+        RECT 44.625 31.755 52.025 33.310 ;
+        RECT 46.330 7.450 47.830 10.845 ;
+        RECT 46.330 11.615 47.830 31.755 ;
+        RECT 48.430 7.450 49.930 8.525 ;
+        RECT 48.430 9.295 49.930 31.755 ;
+        RECT 56.875 31.755 64.275 33.310 ;
+        RECT 58.970 7.450 60.470 24.765 ;
+        RECT 58.970 25.535 60.470 31.755 ;
+        RECT 61.070 7.450 62.570 22.445 ;
+        RECT 61.070 23.215 62.570 31.755 ;
+        RECT 69.125 31.755 76.525 33.310 ;
+        RECT 71.025 7.450 72.525 20.125 ;
+        RECT 71.025 20.895 72.525 31.755 ;
+        RECT 73.125 7.450 74.625 17.805 ;
+        RECT 73.125 18.575 74.625 31.755 ;
+        RECT 81.375 31.755 88.775 33.310 ;
+        RECT 83.275 7.450 84.775 15.485 ;
+        RECT 83.275 16.255 84.775 31.755 ;
+        RECT 85.375 7.450 86.875 13.165 ;
+        RECT 85.375 13.935 86.875 31.755 ;
+        RECT 93.625 31.755 101.025 33.310 ;
+        RECT 95.330 7.450 96.830 10.845 ;
+        RECT 95.330 11.615 96.830 31.755 ;
+        RECT 97.430 7.450 98.930 8.525 ;
+        RECT 97.430 9.295 98.930 31.755 ;
   END
 END guard_ring_driver
 

@@ -20,65 +20,95 @@ from gavbias.writers.spice import Instance, Subcircuit
 
 BALLAST_MAX_OHM       = 500.0
 BALLAST_MAX_LENGTH_UM = 10.0
+ROW_FINGERS_MAX       = 16
 
 
 @dataclass(frozen=True)
 class NpnArray(CellParameters):
-    fingers:        int        = field(metadata=limits(1, 16))
+    devices:        int        = field(metadata=limits(1, 2))                      # two share one row, interleaved
+    fingers:        int        = field(metadata=limits(1, ROW_FINGERS_MAX))        # of each device
     emitters:       int        = field(metadata=limits(1, kit.NPN_EMITTERS_MAX))   # Nx of each npn13G2
     ballast:        Ohm                                                             # per finger
+    ballast_strips: int        = field(metadata=limits(1, 4))                      # rppd strips in parallel
     ballast_width:  Micrometre = field(metadata=limits(kit.RPPD_MIN_WIDTH_UM, 50.0))
     ring_width:     Micrometre = field(metadata=limits(0.3, 5.0))
     ring_space:     Micrometre = field(metadata=limits(0.6, 10.0))
 
     def validate(self, table: Mapping[str, CellParameters]) -> None:
-        low, high = ballast_range(self.ballast_width)
+        if self.devices * self.fingers > ROW_FINGERS_MAX:
+            raise ParameterError(self.name, "fingers", self.fingers,
+                                 f"1 to {ROW_FINGERS_MAX // self.devices} with {self.devices} devices in the row")
+        if self.devices == 2 and self.fingers % 2:
+            raise ParameterError(self.name, "fingers", self.fingers,
+                                 "an even number, so that both devices share one centroid")
+
+        low, high = ballast_range(self.ballast_width, self.ballast_strips)
         if not low - 1e-9 <= self.ballast <= high + 1e-9:
-            raise ParameterError(self.name, "ballast", f"{self.ballast:g} ohm", ballast_allowed(self.ballast_width))
+            raise ParameterError(self.name, "ballast", f"{self.ballast:g} ohm",
+                                 ballast_allowed(self.ballast_width, self.ballast_strips))
 
     @classmethod
     def derived_range(cls, field: str, table: Mapping[str, object]) -> str | None:
         if field != "ballast":
             return None
+        strips = table.get("ballast_strips")
         try:
             width = parse_quantity(table.get("ballast_width"), Micrometre)
         except UnitError:
-            return "a value in ohm, with limits set by ballast_width"
-        return ballast_allowed(width)
+            width = None
+        if width is None or isinstance(strips, bool) or not isinstance(strips, int) or strips < 1:
+            return "a value in ohm, with limits set by ballast_width and ballast_strips"
+        return ballast_allowed(width, strips)
+
+    def strip_resistance(self) -> float:
+        return self.ballast * self.ballast_strips
 
     def ballast_length(self) -> float:
-        return kit.snap_um(kit.rppd_length(self.ballast, self.ballast_width))
+        return kit.snap_um(kit.rppd_length(self.strip_resistance(), self.ballast_width))
+
+    def order(self) -> list[int]:
+        """Device of each finger along the row, ABBA repeated for two devices."""
+        if self.devices == 1:
+            return [0] * self.fingers
+        return [0, 1, 1, 0] * (self.fingers // 2)
 
 
-def ballast_range(width_um: float) -> tuple[float, float]:
-    """Shortest drawable rppd up to the lower of the two ceilings."""
+def ballast_range(width_um: float, strips: int) -> tuple[float, float]:
+    """Per finger, from the shortest drawable strip up to the lower of the two ceilings."""
     low  = kit.rppd_resistance(width_um, kit.RPPD_MIN_LENGTH_UM)
     high = min(BALLAST_MAX_OHM, kit.rppd_resistance(width_um, BALLAST_MAX_LENGTH_UM))
-    return low, high
+    return low / strips, high / strips
 
 
-def ballast_allowed(width_um: float) -> str:
-    low, high = ballast_range(width_um)
-    return f"{low:.4g} ohm to {high:.4g} ohm at a width of {width_um:g} um"
+def ballast_allowed(width_um: float, strips: int) -> str:
+    low, high = ballast_range(width_um, strips)
+    count = "one strip" if strips == 1 else f"{strips} strips"
+    return f"{low:.4g} ohm to {high:.4g} ohm with {count} of {width_um:g} um"
 
 
 # ----------------------------------------------------------------------------
 # Netlist
 # ----------------------------------------------------------------------------
 
-PORTS = ("C", "B", "E", "VSS")
+def ports(cell: NpnArray) -> tuple[str, ...]:
+    if cell.devices == 1:
+        return ("C", "B", "E", "VSS")
+    return ("C1", "B1", "C2", "B2", "E", "VSS")
 
 
 def subcircuit(cell: NpnArray) -> Subcircuit:
+    names     = ports(cell)
+    terminals = [names[2 * device:2 * device + 2] for device in range(cell.devices)]
+    strip     = (("w", f"{cell.ballast_width:g}u"), ("l", f"{cell.ballast_length():g}u"), ("b", "0"))
+
     instances: list[Instance] = []
-    for finger in range(1, cell.fingers + 1):
+    for finger, device in enumerate(cell.order(), start=1):
         emitter = f"e{finger}"
+        collector, base = terminals[device]
         instances.append(Instance(
-            f"XQ{finger}", ("C", "B", emitter, "VSS"), "npn13G2",
+            f"XQ{finger}", (collector, base, emitter, "VSS"), "npn13G2",
             (("Nx", str(cell.emitters)), ("le", kit.NPN_EMITTER_LENGTH), ("we", kit.NPN_EMITTER_WIDTH)),
         ))
-        instances.append(Instance(
-            f"XRE{finger}", (emitter, "E", "VSS"), "rppd",
-            (("w", f"{cell.ballast_width:g}u"), ("l", f"{cell.ballast_length():g}u"), ("b", "0")),
-        ))
-    return Subcircuit(cell.name, PORTS, tuple(instances))
+        for number in range(1, cell.ballast_strips + 1):
+            instances.append(Instance(f"XRE{finger}_{number}", (emitter, "E", "VSS"), "rppd", strip))
+    return Subcircuit(cell.name, names, tuple(instances))

@@ -8,7 +8,7 @@ from typing import List
 
 from gavbias.draw.plan import Plan, Rect
 from gavbias.draw.rules import (ACTIV_OVER_CONT, CONT_SIZE, CONT_SPACE, METAL_OVER_VIA,
-                                PSD_OVER_ACTIV, VIA1_SIZE, VIA1_SPACE)
+                                PSD_OVER_ACTIV, VIA1_SIZE, VIA1_SPACE, VIA2_SIZE, VIA2_SPACE)
 
 
 # ----------------------------------------------------------------------------
@@ -37,6 +37,12 @@ def via1_row(plan: Plan, left: int, right: int, centre_y: int) -> None:
     """Via1 cuts between Metal1 and Metal2 over [left, right], margins kept."""
     for cut in cut_row(left + METAL_OVER_VIA, right - METAL_OVER_VIA, centre_y, VIA1_SIZE, VIA1_SPACE):
         plan.add("Via1", cut)
+
+
+def via2_row(plan: Plan, left: int, right: int, centre_y: int) -> None:
+    """Via2 cuts between Metal2 and Metal3 over [left, right], margins kept."""
+    for cut in cut_row(left + METAL_OVER_VIA, right - METAL_OVER_VIA, centre_y, VIA2_SIZE, VIA2_SPACE):
+        plan.add("Via2", cut)
 
 
 # ----------------------------------------------------------------------------

@@ -33,16 +33,18 @@ def cut_column(bottom: int, top: int, centre_x: int, size: int, space: int) -> L
     return [Rect(r.bottom, r.left, r.top, r.right) for r in cut_row(bottom, top, centre_x, size, space)]
 
 
+def via_row(plan: Plan, layer: str, size: int, space: int, left: int, right: int, centre_y: int) -> None:
+    """Via cuts between two metals over [left, right], margins kept."""
+    for cut in cut_row(left + METAL_OVER_VIA, right - METAL_OVER_VIA, centre_y, size, space):
+        plan.add(layer, cut)
+
+
 def via1_row(plan: Plan, left: int, right: int, centre_y: int) -> None:
-    """Via1 cuts between Metal1 and Metal2 over [left, right], margins kept."""
-    for cut in cut_row(left + METAL_OVER_VIA, right - METAL_OVER_VIA, centre_y, VIA1_SIZE, VIA1_SPACE):
-        plan.add("Via1", cut)
+    via_row(plan, "Via1", VIA1_SIZE, VIA1_SPACE, left, right, centre_y)
 
 
 def via2_row(plan: Plan, left: int, right: int, centre_y: int) -> None:
-    """Via2 cuts between Metal2 and Metal3 over [left, right], margins kept."""
-    for cut in cut_row(left + METAL_OVER_VIA, right - METAL_OVER_VIA, centre_y, VIA2_SIZE, VIA2_SPACE):
-        plan.add("Via2", cut)
+    via_row(plan, "Via2", VIA2_SIZE, VIA2_SPACE, left, right, centre_y)
 
 
 # ----------------------------------------------------------------------------

@@ -9,14 +9,26 @@ The primitives are the only building blocks of gavbias_core. Each is a cell modu
 
 The table lists the cells built so far, with the sizes that the signoff run ``signoff run signoff/primitives.toml`` reported.
 
-=====================  ==========  ======================================================  ===================
-Cell                   Primitive   Contents                                                Size
-=====================  ==========  ======================================================  ===================
-npn_array_driver       npn_array   8 fingers of Nx 4, 2.5 ohm ballast per finger           101.26 by 36.73 um
-npn_array_detector     npn_array   QDET and QDREF, 4 fingers of Nx 1 each, interleaved     56.86 by 25.69 um
-guard_ring_driver      guard_ring  npn_array_driver inside its guard ring                  108.9 by 44.37 um
-guard_ring_detector    guard_ring  npn_array_detector inside its guard ring                64.5 by 33.33 um
-=====================  ==========  ======================================================  ===================
+======================  ==========  ========================================================  ===================
+Cell                    Primitive   Contents                                                  Size
+======================  ==========  ========================================================  ===================
+npn_array_driver        npn_array   8 fingers of Nx 4, 2.5 ohm ballast per finger             101.26 by 36.73 um
+npn_array_detector      npn_array   QDET and QDREF, 4 fingers of Nx 1 each, interleaved       56.86 by 25.69 um
+guard_ring_driver       guard_ring  npn_array_driver inside its guard ring                    108.9 by 44.37 um
+guard_ring_detector     guard_ring  npn_array_detector inside its guard ring                  64.5 by 33.33 um
+mos_mirror_pmos_k4      mos_mirror  PMOS 1:4, detector load and inverting stage output        31.86 by 12.49 um
+mos_mirror_nmos_pair    mos_mirror  NMOS 1:1, two units a side                                26.62 by 11.8 um
+mos_mirror_pmos_pair    mos_mirror  PMOS 1:1, two units a side                                27.8 by 12.49 um
+cmim_array_cin          cmim_array  CIN, 6 pF, 2 by 2 units of 31.57 um                        64.94 by 64.94 um
+cmim_array_cout         cmim_array  COUT, 10 pF, 3 by 2 units of 33.28 um                      102.24 by 68.36 um
+cmim_array_cb           cmim_array  Cb, 2 pF, 2 by 2 units of 18.2 um                          38.2 by 38.2 um
+cmim_array_cdet         cmim_array  CDET, 0.5 pF, 2 by 2 units of 9.08 um                      19.96 by 19.96 um
+cmim_array_cs           cmim_array  CS, 0.2 pF, 2 by 1 units of 8.11 um in a dummy ring       39.04 by 29.13 um
+rppd_array_load         rppd_array  RL, RREP and RS, one matched set of 660 ohm units         110.66 by 32.89 um
+rppd_array_detector     rppd_array  Rb and RSH, 667 ohm and 1 kohm of 333.5 ohm units          23.66 by 17.175 um
+rppd_array_feed         rppd_array  RFEED, 500 ohm                                            11.66 by 13.255 um
+rppd_array_termination  rppd_array  input termination, four 200 ohm units in parallel         20.66 by 14.95 um
+======================  ==========  ========================================================  ===================
 
 2. npn_array
 ============
@@ -49,8 +61,82 @@ A guard ring cell holds one array at its centre. Around the array lies a contact
 
 A guard ring without an array inside has no device to compare in LVS, which signoff refuses. Each guard ring instance therefore holds the array that it is sized for, and make draws the array first and merges its GDS into the ring.
 
-4. Characterisation
+4. mos_mirror
+============
+
+A mirror is built from equal units, each one kit PCell of sg13_lv_nmos or sg13_lv_pmos with the same finger width, length and finger count. The input side has one or more diode-connected units and the output side k times as many. The units stand in one row in a mirror-symmetric order, so both sides share one centroid. The k = 4 mirror is ordered OUT OUT IN OUT OUT, and the pairs IN OUT OUT IN.
+
+Dummy units surround the active units on every side. The active row carries dummies at both ends, and a full row of dummies lies above it and below it. Every dummy has gate, source and drain on the rail, so LVS drops it. The fingers of each unit are joined by a contacted poly bar above the Activ. Each drain column rises through a Via1 column to a Metal2 strap that crosses both Metal3 buses over the active row. IN and OUT drains differ only in the Via2 that lands on their own bus, so both sides see the same drain wiring. Sources fall on Metal1 to a rail strip under the active row. A PMOS mirror sits in one NWell with an ntap ring on VDD. An NMOS mirror has a ptap ring on VSS, which is its substrate contact.
+
+The cell has the ports below.
+
+=====  ======  ====================================================
+Port   Metal   Function
+=====  ======  ====================================================
+IN     Metal3  input drain and every active gate
+OUT    Metal3  output drain
+VDD    Metal1  sources and NWell of a PMOS mirror, on the ntap ring
+VSS    Metal1  sources and substrate of an NMOS mirror, on the ptap ring
+=====  ======  ====================================================
+
+The three instances use units of two 2 um fingers at 1 um length. At 9 uA the PMOS unit has a source-gate voltage of 0.51 to 0.63 V over the five corners, which leaves the detector about 0.45 V of collector headroom at 1.08 V. The drawing refuses fingers narrower than 0.3 um, where the PCell changes its contact columns.
+
+5. cmim_array
+=============
+
+A capacitor array is a grid of equal cap_cmim units of the kit's cmim PCell. One TopMetal1 plate over all units joins the top plates into PLUS, and one Metal5 plate under them joins the bottom plates into MINUS. The units keep the 0.6 um MIM spacing, so the joining plates add little capacitance of their own. The stated capacitance of each instance must agree within 1 % with the drawn value from the kit's model, 1.5 fF/um2 and 0.04 fF/um of perimeter.
+
+An optional ring of dummy units surrounds the grid, both plates of each on VSS, so that every active unit has the same neighbours. The ring widens the gap between units to 1.8 um, for the Metal5 space between the MINUS plate and the VSS ring. PLUS and MINUS then lie inside the VSS rings, so the level above reaches them from TopMetal2 and Metal4. Of the instances, CS carries the ring.
+
+The kit's PCell fits its top plate to the Vmim cuts, so a unit side under 2.4 um gives a TopMetal1 plate narrower than the rule's 1.64 um. The drawing refuses such a side wherever the plate stands alone, in a single row or column and in the dummy ring.
+
+The cell has the ports below.
+
+=====  =========  ==========================================
+Port   Metal      Function
+=====  =========  ==========================================
+PLUS   TopMetal1  top plates
+MINUS  Metal5     bottom plates
+VSS    Metal5     dummy ring, where drawn
+=====  =========  ==========================================
+
+6. rppd_array
+=============
+
+A resistor array builds one or more resistors from equal rppd units of one width and length. Each resistor is a chain of stages, and each stage holds one unit or several in parallel. The set of the bias loop uses 660 ohm units of 2 um width. RL is one stage of four units in parallel, 165 ohm. RREP is twelve single units and a stage of two, 12.5 units or 8.25 kohm, and RS is twelve single units and a stage of four, 12.25 units or 8.085 kohm. RREP is then 50 times RL and RS 49 times RL by the unit count alone. At 5.2 mA each RL unit carries 1.3 mA, against the kit's limit of 2.4 mA for a 2 um strip.
+
+The units stand in one row with their bodies vertical, in a mirror-symmetric order, so every resistor's centroid is the row's centre. One dummy unit at each end has both terminals on VSS. Each resistor has one Metal2 track above the row and one below. Metal1 stubs join each terminal to its own resistor's track, and the stages of a resistor take its units from left to right, so the joints alternate between the two tracks and never overlap. A ptap ring on VSS ties the rppd bodies to the substrate.
+
+The cell has the ports below.
+
+=======  ======  =================================================
+Port     Metal   Function
+=======  ======  =================================================
+NAME_A   Metal2  first end of resistor NAME, such as RL_A
+NAME_B   Metal2  last end of resistor NAME
+VSS      Metal1  ptap ring, dummies and rppd bodies
+=======  ======  =================================================
+
+LVS merges series and parallel resistors before it compares them, so it would not see a stage drawn in the wrong group. The hand calculation of each resistor in the tests reads the drawn units and the stages.
+
+7. Characterisation
 ===================
+
+Each characterisation row of the specification is measured by its own bench on the extracted cells, at the five corners of the specification. The table names the benches.
+
+==================  ==================  ========================  ==============================================
+Row                 Bench               Cell                      Measurement
+==================  ==================  ========================  ==============================================
+npn_re_eff          benches/npn.sp      npn_array_driver          Vbe at 1.0 and 2.0 mA collector current
+mirror_ratio_err    benches/mirror.sp   mos_mirror_pmos_k4        9 uA into IN, OUT held at the voltage of IN
+rppd_match_err      benches/rppd.sp     rppd_array_load           RL at 1.46 mA, RREP and RS at 29.2 uA
+cmim_cin            benches/cmim.sp     cmim_array_cin            admittance at 2.4 GHz, MINUS on ground
+==================  ==================  ========================  ==============================================
+
+Each bench was also run on an ideal stand-in with a known answer (a 2 ohm emitter resistance, a 1:4.1 mirror, RREP 1.2 % high, and 6 pF with 0.1 ohm in series), and read back that answer. These runs are part of the tests.
+
+7.1 Emitter resistance of the driver array
+------------------------------------------
 
 The npn_re_eff row of the specification is measured by benches/npn.sp on the extracted driver array. The collector is held at the corner's supply, the base is swept, and the base voltage is read where the collector current crosses 1.0 and 2.0 mA. The figure is the difference less nf VT ln 2, with nf of 1.018 and VT at the run temperature, over 1 mA.
 
@@ -73,3 +159,24 @@ A schematic hand run of the 5 ohm array, 8 fingers of Nx 4 with a 40 um by 0.5 u
 The extraction carries no wire resistance, so the extracted figures equal the schematic figures of ``signoff sim signoff/primitives.toml npn --schematic``.
 
 The detector pair is not characterised by a row of its own. Its matching is judged in the core, by the Monte Carlo rows of gavbias_core.
+
+7.2 Mirror, resistor set and CIN
+--------------------------------
+
+The table gives the figures of the signoff run ``signoff run signoff/primitives.toml`` and of ``signoff sim`` on the same extracted cells. The specification's limits are -3 to 3 % for the mirror, -1 to 1 % for the resistor set, and 5.28 to 6.72 pF for CIN.
+
+===============  =================  ============  ===============  ==========  ============
+Corner           mirror_ratio_err   PMOS Vsg      rppd_match_err   RL          cmim_cin
+===============  =================  ============  ===============  ==========  ============
+typ              -0.0004 %          0.574 V       -0.0003 %        164.14 ohm  6.018 pF
+slow_hot         -0.0002 %          0.609 V       -0.0003 %        181.12 ohm  6.617 pF
+fast_cold        -0.0006 %          0.530 V       -0.0002 %        147.82 ohm  5.418 pF
+slow_cold_low    -0.0002 %          0.627 V       -0.0003 %        178.60 ohm  6.614 pF
+fast_hot_low     -0.0011 %          0.505 V       -0.0002 %        149.69 ohm  5.421 pF
+===============  =================  ============  ===============  ==========  ============
+
+With equal drain voltages and equal units, the mirror's ratio is set by the unit count alone, and the bench reads 4 within 0.002 %. The design's own check of the k = 4 mirror at 4.4 uA in and 17.5 uA out, at the drain voltages of the inverting stage, belongs to the core and is not run here.
+
+The resistor set's error is also near zero, because every resistor is built from the same unit. RL by hand is 660.3 ohm over 4, or 165.1 ohm, from 260 ohm per square and 35 ohm um at each end. The bench reads 164.14 ohm at typ, 0.6 % lower, because the kit's model widens the body by 12 nm in all, which the hand law leaves out. The extraction carries no wire resistance. One extraction of the load set with wire resistance, made outside signoff by a script that the project does not keep, added 1.9 ohm to RL and 86 ohm to RREP, and moved RREP over 50 RL by -0.10 %.
+
+The CIN array draws 6.000 pF by the model's area and perimeter law. The bench reads 6.018 pF at typ, so the wiring adds about 17 fF. At the cmim corners of 0.9 and 1.1 times the figure is 5.418 to 6.617 pF, which leaves 0.14 pF below and 0.10 pF above the limits.

@@ -53,3 +53,20 @@ NPN_EMITTERS_MAX   = 10
 NPN_EMITTER_LENGTH = "0.9u"
 NPN_EMITTER_WIDTH  = "0.07u"
 NPN_NF             = 1.018
+
+
+# ----------------------------------------------------------------------------
+# cap_cmim
+# ----------------------------------------------------------------------------
+
+CMIM_AREA_FF_UM2      = 1.5      # typical, the cmim corners scale it by 0.9 and 1.1
+CMIM_PERIMETER_FF_UM  = 0.04
+CMIM_MIN_SIDE_UM      = 1.14
+CMIM_MAX_SIDE_UM      = 70.0     # 7.4 pF, under the PCell's 8 pF ceiling
+
+
+def cmim_capacitance_pf(width_um: float, length_um: float) -> float:
+    """Nominal capacitance of one unit, area and perimeter terms of the kit's model."""
+    area      = CMIM_AREA_FF_UM2 * width_um * length_um
+    perimeter = CMIM_PERIMETER_FF_UM * 2.0 * (width_um + length_um)
+    return (area + perimeter) / 1000.0

@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def makefile_cells() -> list[str]:
-    match = re.search(r"^CELLS\s*:=\s*(.+)$", (ROOT / "Makefile").read_text(), re.MULTILINE)
+    text  = (ROOT / "Makefile").read_text().replace("\\\n", " ")
+    match = re.search(r"^CELLS\s*:=\s*(.+)$", text, re.MULTILINE)
     assert match is not None, "Makefile has no CELLS line"
     return match.group(1).split()
 

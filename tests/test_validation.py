@@ -19,6 +19,14 @@ from tables import Rows, TableWriter
 DRIVER   = "npn_array_driver"
 DETECTOR = "npn_array_detector"
 RING     = "guard_ring_driver"
+MIRROR   = "mos_mirror_pmos_k4"
+PAIR     = "mos_mirror_nmos_pair"
+CIN      = "cmim_array_cin"
+COUT     = "cmim_array_cout"
+CB       = "cmim_array_cb"
+LOAD     = "rppd_array_load"
+SENSE    = "rppd_array_detector"
+FEED     = "rppd_array_feed"
 MISSING  = object()
 
 def edited(rows: Rows, cell: str, changes: dict[str, Any]) -> Rows:
@@ -70,6 +78,50 @@ EDGES = [
     (RING,      "ntap_width",     "0.3 um",     "0.299 um",    {}),
     (RING,      "ntap_width",     "5 um",       "5.001 um",    {}),
 ]
+
+# A mirror with an odd ratio needs an even number of input units. The cmim
+# rows keep their stated capacitance within 1 % of the drawn one, so each
+# edge of the grid or unit size carries its own capacitance.
+EDGES += [
+    (MIRROR,    "polarity",       "nmos",       "cmos",        {}),
+    (MIRROR,    "ratio",          8,            9,             {}),
+    (PAIR,      "ratio",          1,            0,             {}),
+    (MIRROR,    "ratio",          5,            6,             {"input_units": 4}),
+    (PAIR,      "input_units",    4,            5,             {}),
+    (MIRROR,    "input_units",    1,            0,             {}),
+    (PAIR,      "input_units",    2,            1,             {}),
+    (MIRROR,    "unit_width",     "10 um",      "10.001 um",   {}),
+    (MIRROR,    "unit_length",    "10 um",      "10.001 um",   {}),
+    (MIRROR,    "unit_fingers",   1,            0,             {}),
+    (MIRROR,    "unit_fingers",   8,            9,             {}),
+    (MIRROR,    "dummies",        1,            0,             {}),
+    (MIRROR,    "dummies",        2,            3,             {}),
+    (CIN,       "capacitance",    "6.06 pF",    "6.061 pF",    {}),
+    (CIN,       "capacitance",    "5.941 pF",   "5.94 pF",     {}),
+    (COUT,      "capacitance",    "20 pF",      "20.001 pF",   {"columns": 4, "rows": 3}),
+    (COUT,      "unit_width",     "1.14 um",    "1.139 um",    {"unit_length": "1.14 um", "columns": 16,
+                                                                "rows": 16, "capacitance": "0.5457 pF"}),
+    (CIN,       "unit_length",    "70 um",      "70.001 um",   {"unit_width": "70 um", "columns": 1,
+                                                                "rows": 1, "capacitance": "7.3612 pF"}),
+    (CB,        "columns",        16,           17,            {"capacitance": "15.993 pF"}),
+    (CB,        "rows",           1,            0,             {"capacitance": "1 pF"}),
+    (CIN,       "dummy_ring",     1,            2,             {}),
+    (CIN,       "dummy_ring",     0,            -1,            {}),
+    (LOAD,      "unit",           "100 ohm",    "99.99 ohm",   {}),
+    (LOAD,      "unit",           "6535 ohm",   "6535.01 ohm", {}),
+    (FEED,      "unit_width",     "0.5 um",     "0.499 um",    {}),
+    (FEED,      "unit_width",     "10 um",      "10.001 um",   {}),
+    (FEED,      "dummies",        1,            0,             {}),
+    (FEED,      "dummies",        2,            3,             {}),
+    (FEED,      "ring_width",     "0.3 um",     "0.299 um",    {}),
+    (FEED,      "ring_space",     "10 um",      "10.001 um",   {}),
+    (FEED,      "resistors",      {"RFEED": "60s"}, {"RFEED": "61s"}, {}),
+    (FEED,      "resistors",      {"RFEED": "8p"},  {"RFEED": "9p"},  {}),
+    (FEED,      "resistors",      {"RFEED": "8p " * 8}, {"RFEED": "8p " * 8 + "1s"}, {}),
+    (FEED,      "resistors",      {"RA": "2s", "RB": "2p", "RC": "2s", "RD": "1s"},
+                                  {"RA": "2s", "RB": "2p", "RC": "2s", "RD": "1s", "RE": "2s"}, {}),
+    (SENSE,     "resistors",      {"RB": "2s", "RSH": "3s"}, {"RB": "3s", "RSH": "3s"}, {}),
+]
 EDGE_IDS = [f"{cell}-{field}={inside}" for cell, field, inside, _, _ in EDGES]
 
 
@@ -109,6 +161,21 @@ GARBLED = [
     pytest.param(DRIVER, "ballast", MISSING, "2.5 ohm to 33.38 ohm", id="missing-ballast"),
     pytest.param(DETECTOR, "devices", MISSING, "1 to 2", id="missing-devices"),
     pytest.param(DRIVER, "ballast_width", "forty um", "0.5 um to 50 um", id="width-in-words"),
+    pytest.param(MIRROR, "polarity", "PMOS", "one of nmos, pmos", id="polarity-in-capitals"),
+    pytest.param(MIRROR, "polarity", MISSING, "one of nmos, pmos", id="missing-polarity"),
+    pytest.param(MIRROR, "unit_length", "1 ohm", "0.13 um to 10 um", id="length-in-ohm"),
+    pytest.param(CIN, "capacitance", "6 uF", "0.01 pF to 20 pF", id="capacitance-in-uF"),
+    pytest.param(CIN, "capacitance", "six pF", "0.01 pF to 20 pF", id="capacitance-in-words"),
+    pytest.param(CIN, "columns", MISSING, "1 to 16", id="missing-columns"),
+    pytest.param(LOAD, "unit", "660 um", "100 ohm to 6535 ohm at 2 um", id="unit-in-um"),
+    pytest.param(LOAD, "resistors", "RL = 4p", "a table of resistor names", id="resistors-as-text"),
+    pytest.param(LOAD, "resistors", {"RL": "4x"}, "neither Ns nor Np", id="stage-garbled"),
+    pytest.param(LOAD, "resistors", {"RL": "12s2p"}, "neither Ns nor Np", id="stages-run-together"),
+    pytest.param(LOAD, "resistors", {"RL": "0s"}, "neither Ns nor Np", id="stage-of-none"),
+    pytest.param(LOAD, "resistors", {"RL": 4}, "stages of RL as text", id="stage-as-number"),
+    pytest.param(LOAD, "resistors", {"rl": "4p"}, "capitals and digits", id="name-in-lower-case"),
+    pytest.param(LOAD, "resistors", {}, "one or more resistors", id="no-resistor"),
+    pytest.param(LOAD, "resistors", MISSING, "a table of resistor names", id="missing-resistors"),
 ]
 
 

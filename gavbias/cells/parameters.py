@@ -24,6 +24,21 @@ def limits(low: float, high: float) -> dict[str, float]:
     return {"low": low, "high": high}
 
 
+def choices(*words: str) -> dict[str, tuple[str, ...]]:
+    """Metadata of a text field that must be one of words."""
+    return {"choices": words}
+
+
+class FieldKind:
+    """A field type with its own reader, for values that are neither numbers nor quantities."""
+
+    description = "a value"
+
+    @classmethod
+    def read(cls, raw: object) -> object:
+        raise NotImplementedError
+
+
 def describe_range(low: float, high: float, kind: type[Any]) -> str:
     if isinstance(kind, type) and issubclass(kind, Quantity):
         return f"{format_quantity(low, kind)} to {format_quantity(high, kind)}"
@@ -63,8 +78,11 @@ class CellParameters:
             kind    = hints[field.name]
             low     = field.metadata.get("low")
             high    = field.metadata.get("high")
+            words   = field.metadata.get("choices")
             if low is not None and high is not None:
                 allowed = describe_range(low, high, kind)
+            elif words is not None:
+                allowed = "one of " + ", ".join(words)
             else:
                 allowed = cls.derived_range(field.name, table) or _kind_name(kind)
 
@@ -74,6 +92,8 @@ class CellParameters:
 
             value = _read(name, field.name, raw, kind, allowed)
             if low is not None and high is not None and not low <= value <= high:
+                raise ParameterError(name, field.name, raw, allowed)
+            if words is not None and value not in words:
                 raise ParameterError(name, field.name, raw, allowed)
             values[field.name] = value
 
@@ -87,6 +107,8 @@ def _kind_name(kind: type[Any]) -> str:
         return "a cell name"
     if isinstance(kind, type) and issubclass(kind, Quantity):
         return f"a value in {kind.unit}"
+    if isinstance(kind, type) and issubclass(kind, FieldKind):
+        return kind.description
     return "a value"
 
 
@@ -105,6 +127,12 @@ def _read(cell: str, field: str, raw: object, kind: type[Any], allowed: str) -> 
         try:
             return parse_quantity(raw, kind)
         except UnitError as error:
+            raise ParameterError(cell, field, raw, f"{error}, {allowed}") from None
+
+    if isinstance(kind, type) and issubclass(kind, FieldKind):
+        try:
+            return kind.read(raw)
+        except ValueError as error:
             raise ParameterError(cell, field, raw, f"{error}, {allowed}") from None
 
     raise TypeError(f"field {field} has a type the reader does not know")

@@ -5,13 +5,18 @@
 from __future__ import annotations
 
 import tomllib
+from collections.abc import Callable
 from pathlib import Path
+from typing import Any
 
 from gavbias import kit
-from gavbias.cells import guard_ring, npn_array
+from gavbias.cells import cmim_array, guard_ring, mos_mirror, npn_array, rppd_array
 from gavbias.cells.parameters import CellParameters
+from gavbias.draw import cmim_array as cmim_array_drawing
 from gavbias.draw import guard_ring as guard_ring_drawing
+from gavbias.draw import mos_mirror as mos_mirror_drawing
 from gavbias.draw import npn_array as npn_array_drawing
+from gavbias.draw import rppd_array as rppd_array_drawing
 from gavbias.draw.plan import Plan
 from gavbias.errors import ParameterError
 from gavbias.writers.spice import Subcircuit
@@ -21,6 +26,9 @@ INSTANCES = Path(__file__).with_name("instances.toml")
 PRIMITIVES: dict[str, type[CellParameters]] = {
     "npn_array":  npn_array.NpnArray,
     "guard_ring": guard_ring.GuardRing,
+    "mos_mirror": mos_mirror.MosMirror,
+    "cmim_array": cmim_array.CmimArray,
+    "rppd_array": rppd_array.RppdArray,
 }
 
 Table = dict[str, CellParameters]
@@ -70,20 +78,35 @@ def load_table(path: Path = INSTANCES, kit_name: str | None = None) -> Table:
 # Views of one cell
 # ----------------------------------------------------------------------------
 
+Netlister = Callable[[Any], Subcircuit]
+Planner   = Callable[[Any], Plan]
+
+# cells whose views need no other cell
+STANDALONE: dict[type[CellParameters], tuple[Netlister, Planner]] = {
+    npn_array.NpnArray:   (npn_array.subcircuit,  npn_array_drawing.plan),
+    mos_mirror.MosMirror: (mos_mirror.subcircuit, mos_mirror_drawing.plan),
+    cmim_array.CmimArray: (cmim_array.subcircuit, cmim_array_drawing.plan),
+    rppd_array.RppdArray: (rppd_array.subcircuit, rppd_array_drawing.plan),
+}
+
+
+def standalone(cell: CellParameters) -> tuple[Netlister, Planner]:
+    views = STANDALONE.get(type(cell))
+    if views is None:
+        raise TypeError(f"no views for {type(cell).__name__}")
+    return views
+
+
 def subcircuit(cell: CellParameters, table: Table) -> Subcircuit:
-    if isinstance(cell, npn_array.NpnArray):
-        return npn_array.subcircuit(cell)
     if isinstance(cell, guard_ring.GuardRing):
         return guard_ring.subcircuit(cell, subcircuit(enclosed(cell, table), table))
-    raise TypeError(f"no netlist for {type(cell).__name__}")
+    return standalone(cell)[0](cell)
 
 
 def plan(cell: CellParameters, table: Table) -> Plan:
-    if isinstance(cell, npn_array.NpnArray):
-        return npn_array_drawing.plan(cell)
     if isinstance(cell, guard_ring.GuardRing):
         return guard_ring_drawing.plan(cell, plan(enclosed(cell, table), table))
-    raise TypeError(f"no layout for {type(cell).__name__}")
+    return standalone(cell)[1](cell)
 
 
 def enclosed(cell: guard_ring.GuardRing, table: Table) -> CellParameters:

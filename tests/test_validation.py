@@ -24,6 +24,7 @@ PAIR     = "mos_mirror_nmos_pair"
 CIN      = "cmim_array_cin"
 COUT     = "cmim_array_cout"
 CB       = "cmim_array_cb"
+CDET     = "cmim_array_cdet"
 LOAD     = "rppd_array_load"
 SENSE    = "rppd_array_detector"
 FEED     = "rppd_array_feed"
@@ -92,19 +93,28 @@ EDGES += [
     (PAIR,      "input_units",    2,            1,             {}),
     (MIRROR,    "unit_width",     "10 um",      "10.001 um",   {}),
     (MIRROR,    "unit_length",    "10 um",      "10.001 um",   {}),
+    (MIRROR,    "unit_length",    "0.13 um",    "0.129 um",    {}),
     (MIRROR,    "unit_fingers",   1,            0,             {}),
     (MIRROR,    "unit_fingers",   8,            9,             {}),
     (MIRROR,    "dummies",        1,            0,             {}),
     (MIRROR,    "dummies",        2,            3,             {}),
     (CIN,       "capacitance",    "6.06 pF",    "6.061 pF",    {}),
     (CIN,       "capacitance",    "5.941 pF",   "5.94 pF",     {}),
+    (CDET,      "capacitance",    "0.0106 pF",  "0.0099 pF",   {"unit_width": "2.6 um", "unit_length": "2.6 um",
+                                                                "columns": 1, "rows": 1}),
     (COUT,      "capacitance",    "20 pF",      "20.001 pF",   {"columns": 4, "rows": 3}),
     (COUT,      "unit_width",     "1.14 um",    "1.139 um",    {"unit_length": "1.14 um", "columns": 16,
                                                                 "rows": 16, "capacitance": "0.5457 pF"}),
     (CIN,       "unit_length",    "70 um",      "70.001 um",   {"unit_width": "70 um", "columns": 1,
                                                                 "rows": 1, "capacitance": "7.3612 pF"}),
+    (CIN,       "unit_width",     "70 um",      "70.001 um",   {"unit_length": "70 um", "columns": 1,
+                                                                "rows": 1, "capacitance": "7.3612 pF"}),
+    (COUT,      "unit_length",    "1.14 um",    "1.139 um",    {"unit_width": "1.14 um", "columns": 16,
+                                                                "rows": 16, "capacitance": "0.5457 pF"}),
     (CB,        "columns",        16,           17,            {"capacitance": "15.993 pF"}),
     (CB,        "rows",           1,            0,             {"capacitance": "1 pF"}),
+    (CB,        "rows",           16,           17,            {"capacitance": "15.993 pF"}),
+    (CB,        "columns",        1,            0,             {"capacitance": "1 pF"}),
     (CIN,       "dummy_ring",     1,            2,             {}),
     (CIN,       "dummy_ring",     0,            -1,            {}),
     (LOAD,      "unit",           "100 ohm",    "99.99 ohm",   {}),
@@ -114,6 +124,8 @@ EDGES += [
     (FEED,      "dummies",        1,            0,             {}),
     (FEED,      "dummies",        2,            3,             {}),
     (FEED,      "ring_width",     "0.3 um",     "0.299 um",    {}),
+    (FEED,      "ring_width",     "5 um",       "5.001 um",    {}),
+    (FEED,      "ring_space",     "0.6 um",     "0.599 um",    {}),
     (FEED,      "ring_space",     "10 um",      "10.001 um",   {}),
     (FEED,      "resistors",      {"RFEED": "60s"}, {"RFEED": "61s"}, {}),
     (FEED,      "resistors",      {"RFEED": "8p"},  {"RFEED": "9p"},  {}),

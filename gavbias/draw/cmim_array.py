@@ -7,7 +7,7 @@ from __future__ import annotations
 from typing import List, Tuple
 
 from gavbias.cells.cmim_array import CmimArray, ports
-from gavbias.draw.plan import GRID, nm, Device, Pin, Plan, Rect, bounding
+from gavbias.draw.plan import GRID, nm, on_grid, Device, Pin, Plan, Rect, bounding
 from gavbias.draw.wiring import cut_column, cut_row
 from gavbias.errors import ParameterError
 
@@ -175,7 +175,7 @@ def check_grid(cell: CmimArray) -> None:
     """The PCell draws the MIM from w and l as given, so a side off the 5 nm
     grid leaves the outline off the grid of the plan."""
     for field, value in (("unit_width", cell.unit_width), ("unit_length", cell.unit_length)):
-        if abs(value * 1000.0 - nm(value)) > 1e-6:
+        if not on_grid(value):
             raise ParameterError(cell.name, field, f"{value:g} um", f"a side in steps of {GRID} nm")
 
 

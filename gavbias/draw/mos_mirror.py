@@ -9,7 +9,7 @@ from typing import List
 
 from gavbias.cells.mos_mirror import PCELLS, MosMirror, ports
 from gavbias.draw import rules
-from gavbias.draw.plan import Device, Pin, Plan, Rect, bounding, nm
+from gavbias.draw.plan import GRID, Device, Pin, Plan, Rect, bounding, nm, on_grid
 from gavbias.draw.wiring import cut_column, cut_row, tie_ring
 from gavbias.errors import ParameterError
 
@@ -28,7 +28,6 @@ STRIPE_WIDTH     = 160
 GATE_END         = 180      # gate poly past the Activ, above and below
 PMOS_WELL        = 310
 FINGER_WIDTH_MIN = 300      # narrower fingers change the PCell's contact columns
-GRID_NM          = 5
 
 
 def finger_pitch(length: int) -> int:
@@ -115,7 +114,7 @@ def plan(cell: MosMirror) -> Plan:
     lefts   = [column * pitch for column in range(len(roles))]
     active  = [column for column, role in enumerate(roles) if role != DUMMY]
     bottom  = width // 2 - BUS_WIDTH - BUS_SPACE // 2
-    bottom -= bottom % GRID_NM
+    bottom -= bottom % GRID
     out_bus = Rect(lefts[active[0]], bottom, lefts[active[-1]] + activ.width, bottom + BUS_WIDTH)
     in_bus  = out_bus.moved(0, BUS_WIDTH + BUS_SPACE)
 
@@ -139,7 +138,7 @@ def plan(cell: MosMirror) -> Plan:
                               lefts[active[-1]] + activ.width, width + BAR_TOP))
     for column in active[:-1]:
         centre = lefts[column] + activ.width + DEVICE_GAP // 2
-        centre -= centre % GRID_NM
+        centre -= centre % GRID
         drop = Rect(centre - VIA_PAD // 2, in_bus.bottom, centre + VIA_PAD // 2, width + BAR_TOP)
         pad  = Rect(drop.left, in_bus.bottom, drop.right, in_bus.top)
         layout.add("Metal1", drop)
@@ -225,9 +224,9 @@ def check(cell: MosMirror) -> None:
 
     for field, value in (("unit_width", cell.unit_width), ("unit_length", cell.unit_length)):
         low, high = ranges[field]
-        if abs(value * 1000 / GRID_NM - round(value * 1000 / GRID_NM)) > 1e-6:
+        if not on_grid(value):
             raise ParameterError(cell.name, field, f"{value:g} um",
-                                 f"{low:g} um to {high:g} um on the {GRID_NM} nm grid")
+                                 f"{low:g} um to {high:g} um on the {GRID} nm grid")
 
     low, high = ranges["unit_width"]
     if nm(cell.unit_width) < FINGER_WIDTH_MIN:

@@ -23,6 +23,11 @@ def nm(value_um: float) -> int:
     return int(round(value_um * 1000.0 / GRID)) * GRID
 
 
+def on_grid(value_um: float) -> bool:
+    """A length that nm() keeps as it is, within float rounding."""
+    return abs(value_um * 1000.0 - nm(value_um)) < 1e-6
+
+
 @dataclass(frozen=True)
 class Rect:
     left:   int

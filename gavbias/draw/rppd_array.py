@@ -9,7 +9,7 @@ from typing import Dict, List, Optional, Tuple
 
 from gavbias.cells.rppd_array import RppdArray, stage_nodes
 from gavbias.draw import rules
-from gavbias.draw.plan import GRID, nm, Device, ParamValue, Pin, Plan, Rect
+from gavbias.draw.plan import GRID, nm, on_grid, Device, ParamValue, Pin, Plan, Rect
 from gavbias.draw.wiring import cut_column, tie_ring, via1_row
 from gavbias.errors import ParameterError
 
@@ -142,7 +142,7 @@ def via1_grid(layout: Plan, area: Rect) -> None:
 def check_unit_width(cell: RppdArray) -> None:
     """The PCell draws its body and contacts from w as given, so a width off
     the 5 nm grid leaves the unit's edges off the grid."""
-    if abs(cell.unit_width * 1000.0 - nm(cell.unit_width)) > 1e-6:
+    if not on_grid(cell.unit_width):
         limits = next(f.metadata for f in dataclasses.fields(cell) if f.name == "unit_width")
         raise ParameterError(cell.name, "unit_width", f"{cell.unit_width:g} um",
                              f"{limits['low']:g} um to {limits['high']:g} um in steps of {GRID} nm")

@@ -79,7 +79,7 @@ VDD    Metal1  sources and NWell of a PMOS mirror, on the ntap ring
 VSS    Metal1  sources and substrate of an NMOS mirror, on the ptap ring
 =====  ======  ====================================================
 
-The three instances use units of two 2 um fingers at 1 um length. At 9 uA the PMOS unit has a source-gate voltage of 0.51 to 0.63 V over the five corners, which leaves the detector about 0.45 V of collector headroom at 1.08 V. The drawing refuses fingers narrower than 0.3 um, where the PCell changes its contact columns.
+The three instances use units of two 2 um fingers at 1 um length. In the mirror bench of section 7.2, at 9 uA, the PMOS unit has a source-gate voltage of 0.51 to 0.63 V over the five corners, which leaves the detector about 0.45 V of collector headroom at 1.08 V. The drawing refuses fingers narrower than 0.3 um, where the PCell changes its contact columns.
 
 5. cmim_array
 =============

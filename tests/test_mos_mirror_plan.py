@@ -178,12 +178,11 @@ def mirror_with(name: str, **changes: object) -> MosMirror:
 @pytest.mark.parametrize("polarity", ["nmos", "pmos"])
 @pytest.mark.parametrize("value, fails", [("0.3 um", False), ("0.295 um", True)])
 def test_finger_width_limit(polarity: str, value: str, fails: bool) -> None:
-    cell = mirror_with("mos_mirror_nmos_pair", polarity=polarity, unit_width=value)
     if not fails:
-        drawing.plan(cell)
+        drawing.plan(mirror_with("mos_mirror_nmos_pair", polarity=polarity, unit_width=value))
         return
     with pytest.raises(ParameterError) as caught:
-        drawing.plan(cell)
+        mirror_with("mos_mirror_nmos_pair", polarity=polarity, unit_width=value)
     assert (caught.value.cell, caught.value.field, caught.value.value) == ("mos_mirror_nmos_pair", "unit_width",
                                                                           "0.295 um")
     assert "0.3 um to 10 um" in caught.value.allowed

@@ -18,6 +18,10 @@ from gavbias.writers.spice import Instance, Subcircuit
 # Parameters
 # ----------------------------------------------------------------------------
 
+# Fingers under 0.3 um change the PCell's contact columns and leave no room
+# for a Via1 on each drain.
+FINGER_WIDTH_MIN_UM = 0.3
+
 MODELS   = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 PCELLS   = {"nmos": "nmos", "pmos": "pmos"}
 RAILS    = {"nmos": "VSS", "pmos": "VDD"}
@@ -29,7 +33,7 @@ class MosMirror(CellParameters):
     polarity:     str        = field(metadata=choices("nmos", "pmos"))
     ratio:        int        = field(metadata=limits(1, 8))          # k, output units over input units
     input_units:  int        = field(metadata=limits(1, 4))
-    unit_width:   Micrometre = field(metadata=limits(0.15, 10.0))    # of each finger
+    unit_width:   Micrometre = field(metadata=limits(FINGER_WIDTH_MIN_UM, 10.0))    # of each finger
     unit_length:  Micrometre = field(metadata=limits(0.13, 10.0))
     unit_fingers: int        = field(metadata=limits(1, 8))
     dummies:      int        = field(metadata=limits(1, 2))          # dummy units at each row end

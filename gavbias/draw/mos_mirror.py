@@ -4,13 +4,12 @@
 
 from __future__ import annotations
 
-from dataclasses import fields
 from typing import List
 
 from gavbias.cells.mos_mirror import PCELLS, MosMirror, ports
 from gavbias.draw import rules
 from gavbias.draw.plan import GRID, Device, Pin, Plan, Rect, bounding, nm, on_grid
-from gavbias.draw.wiring import cut_column, cut_row, tie_ring
+from gavbias.draw.wiring import cut_row, tie_ring, via1_column, via2_column
 from gavbias.errors import ParameterError
 
 
@@ -27,7 +26,6 @@ STRIPE_INSET     = 70       # Metal1 of a column, from the column's left edge
 STRIPE_WIDTH     = 160
 GATE_END         = 180      # gate poly past the Activ, above and below
 PMOS_WELL        = 310
-FINGER_WIDTH_MIN = 300      # narrower fingers change the PCell's contact columns
 
 
 def finger_pitch(length: int) -> int:
@@ -143,8 +141,8 @@ def plan(cell: MosMirror) -> Plan:
         pad  = Rect(drop.left, in_bus.bottom, drop.right, in_bus.top)
         layout.add("Metal1", drop)
         layout.add("Metal2", pad)
-        via_column(layout, "Via1", Rect(drop.left, drop.bottom, drop.right, min(drop.top, pad.top)))
-        via_column(layout, "Via2", pad)
+        via1_column(layout, Rect(drop.left, drop.bottom, drop.right, min(drop.top, pad.top)))
+        via2_column(layout, pad)
     layout.add("Metal3", in_bus)
     layout.add("Metal3", out_bus)
 
@@ -202,15 +200,8 @@ def drain(layout: Plan, stripe: Rect, bus: Rect, buses: Rect) -> None:
                   max(pad.top, buses.top))
     layout.add("Metal1", pad)
     layout.add("Metal2", strap)
-    via_column(layout, "Via1", pad)
-    via_column(layout, "Via2", Rect(strap.left, bus.bottom, strap.right, bus.top))
-
-
-def via_column(layout: Plan, layer: str, pad: Rect) -> None:
-    size, space = (rules.VIA1_SIZE, rules.VIA1_SPACE) if layer == "Via1" else (rules.VIA2_SIZE, rules.VIA2_SPACE)
-    centre = (pad.left + pad.right) // 2
-    for cut in cut_column(pad.bottom + rules.METAL_OVER_VIA, pad.top - rules.METAL_OVER_VIA, centre, size, space):
-        layout.add(layer, cut)
+    via1_column(layout, pad)
+    via2_column(layout, Rect(strap.left, bus.bottom, strap.right, bus.top))
 
 
 # ----------------------------------------------------------------------------
@@ -218,18 +209,7 @@ def via_column(layout: Plan, layer: str, pad: Rect) -> None:
 # ----------------------------------------------------------------------------
 
 def check(cell: MosMirror) -> None:
-    ranges = {field.name: (field.metadata["low"], field.metadata["high"])
-              for field in fields(MosMirror) if "low" in field.metadata}
-    ranges["unit_width"] = (FINGER_WIDTH_MIN / 1000, ranges["unit_width"][1])
-
+    """The PCell draws from w and l as given, so both must lie on the grid."""
     for field, value in (("unit_width", cell.unit_width), ("unit_length", cell.unit_length)):
-        low, high = ranges[field]
         if not on_grid(value):
-            raise ParameterError(cell.name, field, f"{value:g} um",
-                                 f"{low:g} um to {high:g} um on the {GRID} nm grid")
-
-    low, high = ranges["unit_width"]
-    if nm(cell.unit_width) < FINGER_WIDTH_MIN:
-        raise ParameterError(cell.name, "unit_width", f"{cell.unit_width:g} um",
-                             f"{low:g} um to {high:g} um, so that each drain column holds a Via1 "
-                             "and the PCell keeps its plain contact columns")
+            raise ParameterError(cell.name, field, f"{value:g} um", f"a length in steps of {GRID} nm")

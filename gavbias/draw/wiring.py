@@ -47,6 +47,21 @@ def via2_row(plan: Plan, left: int, right: int, centre_y: int) -> None:
     via_row(plan, "Via2", VIA2_SIZE, VIA2_SPACE, left, right, centre_y)
 
 
+def via_column(plan: Plan, layer: str, size: int, space: int, pad: Rect) -> None:
+    """One column of via cuts up the middle of pad, margins kept."""
+    centre = (pad.left + pad.right) // 2
+    for cut in cut_column(pad.bottom + METAL_OVER_VIA, pad.top - METAL_OVER_VIA, centre, size, space):
+        plan.add(layer, cut)
+
+
+def via1_column(plan: Plan, pad: Rect) -> None:
+    via_column(plan, "Via1", VIA1_SIZE, VIA1_SPACE, pad)
+
+
+def via2_column(plan: Plan, pad: Rect) -> None:
+    via_column(plan, "Via2", VIA2_SIZE, VIA2_SPACE, pad)
+
+
 # ----------------------------------------------------------------------------
 # Rings
 # ----------------------------------------------------------------------------

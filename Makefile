@@ -18,9 +18,9 @@ CELLS   := npn_array_driver npn_array_detector guard_ring_driver guard_ring_dete
 guard_ring_driver_HOLDS   := npn_array_driver
 guard_ring_detector_HOLDS := npn_array_detector
 
-.PHONY: all deps test pytest typecheck signoff views clean $(CELLS)
+.PHONY: all deps sizing test pytest typecheck signoff views clean $(CELLS)
 
-all: deps $(CELLS)
+all: deps $(CELLS) sizing
 
 # ----------------------------------------------------------------------------
 # Packages the generator and its tests import
@@ -45,6 +45,13 @@ $(foreach cell,$(CELLS),$(eval $(call CELL_RULE,$(cell))))
 # committed SPICE and LEF views, refreshed from the build
 views: $(CELLS)
 	for cell in $(CELLS); do cp $(BUILD)/$$cell/$$cell.spice $(BUILD)/$$cell/$$cell.lef views/; done
+
+# ----------------------------------------------------------------------------
+# Hand sizing, read by the core generator
+# ----------------------------------------------------------------------------
+
+sizing: deps
+	$(PYTHON) -m gavbias.sizing --limits signoff/gavbias_core.limits.toml --views views --out $(BUILD)/sizing
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -5,7 +5,76 @@ gavbias design review
 1. Findings of the plan review
 ==============================
 
-The project's table of the findings DR1 to DR11 is not written yet. It stays open in the pending list as brief:study:design_review.
+The plan review was the first reading of the plan, before any design work, by three reviewers who each hunted one kind of failure. They worked by hand calculation, and the gain was checked once in ngspice on a schematic. Their findings DR1 to DR11 are listed below with the fix that the plan took and the test or run that holds each one now.
+
+Where a row quotes a hand figure, it comes from ``make sizing`` (``python3 -m gavbias.sizing``) on the commit that added this table. The hand model and its limits are described in the datasheet "gavbias_core hand sizing". The tests named in the table are in tests/test_sizing.py unless the row names another file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix (or the reason for none)
+     - Test or run
+   * - DR1
+     - The gain budget left out the HBT's own emitter resistance (7.13 ohm per Nx 4 device, 1.27 times at hbt_wcs), nf of 1.018, the base resistance, Cmu and the divider of CIN against the base. With them the first plan fell from 4.58 dB to between 2.9 and 3.6 dB at slow_hot.
+     - Blocks gain_2g4
+     - IQ is fully PTAT, and the driver has 8 fingers of Nx 4 with a 2.5 ohm ballast per finger, CIN of 6 pF, COUT of 10 pF and RL of 165 ohm (CR2). The hand model, built from the VBIC values at each corner, gives 4.42 dB at slow_hot, 0.42 dB above the specification's limit and 0.12 dB above the 4.3 dB that the plan asks of the hand sizing.
+     - test_dr1_gain_at_slow_hot_reaches_4_3_db, and tests/test_sizing_against_ngspice.py, which compares the hand gain at slow_hot with the kit's npn13G2 in ngspice. gain_2g4 after extraction waits for the ac bench, which is not written yet.
+   * - DR2
+     - With A = 0.78, shorting Rb moved the onset only 2.2 dB, to -20.3 dBm at -40 C, inside the window.
+     - Breaks a required fault
+     - A of 0.6 and g of 0.6 (LS2). In the hand model a shorted Rb moves the onset to -23.07 dBm at fast_cold and -23.77 dBm at slow_cold_low, so the onset row fails. typ moves only to -21.63 dBm and stays inside, because CDET and the QDET input hold A at 0.957 with Rb shorted. The hot corners stay inside as LS6 expects.
+     - test_dr2_rb_shorted_moves_the_cold_onset_below_the_window, and the typ case as a listed miss. The rb_short_onset fault is added with the core and stays pending until then.
+   * - DR3
+     - With g = 0.15 a quadrupled QDET raised only the quiescent reference, and only iq_quiescent failed. Scaling QDET and its twin together failed no row.
+     - Breaks a required fault
+     - g of 0.6 with the set-point floor. In the hand model QDET alone at four times holds the driver at 2.95 to 5.19 mA at -30 dBm and the ratio at 1.00 to 1.93, so iq_quiescent and ratio_m5dbm fail at every corner. The second form is dropped (CR4). The hand model confirms that IDET stays ID0 and no row fails, but A falls from 0.587 to 0.525 at typ, because four Nx 4 QDET fingers load the base with more capacitance, where CR4 estimated 0.005. The ratio at fast_hot_low then falls to 2.535, 1.4 % above the limit.
+     - test_dr3_quadrupled_qdet_fails_quiescent_and_ratio and test_dr3_quadrupled_qdet_and_twin_leave_every_row_inside. The detector_x4 fault is added with the core.
+   * - DR4
+     - The detector took its input from the driver base, which carries VBIAS at loop frequencies, and at slow_hot and -5 dBm the loop through the detector turned positive.
+     - Blocks settle and ratio_m5dbm
+     - The detector input is taken at RFIN, ahead of CIN, through CDET and Rb. The hand model has no loop through the detector.
+     - A 10 mV pulse on VBIAS after settling, at slow_hot with -5 dBm and at typ with -7 dBm, which must decay. That run needs the core schematic and is not made yet.
+   * - DR5
+     - The npn_array carries its own closed ptap ring, so a check for any closed ring passed with the guard ring deleted.
+     - Breaks a required fault
+     - The guard ring is a closed NWell ring with ntap contacts outside an inner ptap ring, drawn by the guard_ring cells. The check looks for that ring.
+     - The guard ring check is not written yet and stays pending as brief:check:guard_ring, with the guard_ring_deleted fault.
+   * - DR6
+     - IQ RL is 0.265 V at 85 C, so at the law's 3.5 times the averaged collector set point fell to 0.15 V at 1.08 V, outside any input pair's range.
+     - Blocks ratio_m5dbm
+     - A set-point floor of 0.3 V at the replica node, and the follower's inputs through matched rppd dividers into a PMOS pair. Without the floor the hand model puts the set point at -5 dBm between -0.39 and 0.25 V. With it the set point stays at 0.3 V or above at every level and corner, and the ratio is 2.701 at slow_hot and 2.703 at fast_hot_low.
+     - test_dr6_without_the_floor_the_set_point_falls_below_it and test_dr6_set_point_never_falls_below_the_floor. The run of the follower alone over its input common mode waits for the follower.
+   * - DR7
+     - The loop gain rose 2.2 times from quiescent to 4 IQ, and with poles at 40 and 44 MHz the phase margin fell to about 34 degrees at full drive.
+     - Degrades settle
+     - Non-dominant poles at 60 MHz or above and the follower sized for 45 degrees at the highest loop gain (RV2). The hand model sets the follower's unity gain to 0.641 MHz at the set point for 45 degrees at fast_cold and -9 dBm. The other corners then keep 47.6 to 64.3 degrees at their highest loop gain, and the crossover at slow_hot and -30 dBm is 3.60 MHz.
+     - loop_overshoot and settle_all in the step bench, which is not written yet.
+   * - DR8
+     - With all currents zero the delta-Vbe core, the follower and the loop stay at rest, and a bench that starts from an operating point hides it.
+     - Blocks iq_quiescent on silicon
+     - A start-up branch that senses a PMOS copy of the core current (RF2) and holds VBIAS low until IQ passes half its value.
+     - startup in the powerup bench at every corner, with the supplies ramped from zero in both orders. The bench is not written yet.
+   * - DR9
+     - A was set by Rb against the QDET base capacitance and drifted to 0.70 at slow_hot, which left a ratio of 2.17.
+     - Blocks ratio_m5dbm
+     - A is set by Rb against RSH, two rppd of one unit and width. In the hand model A lies between 0.5844 and 0.5875 over the five corners, and moves by less than 0.1 % over the rppd corners alone.
+     - test_dr9_attenuation_moves_less_than_2_percent_over_the_rppd_corners and over the corners. The sweep bench and bessel_err are not written yet.
+   * - DR10
+     - At fast_hot_low the PTAT branches grew 1.32 times and the bias current reached 203 to 227 uA.
+     - Degrades bias_current
+     - M = 50 and k = 4, with the replica node sinking (1 - g) IQ / M and k IDET (RV4), and the follower biased from currents that do not grow with temperature (FS4). The hand sum of the branches is 138.8 to 181.9 uA at -30 dBm, the most at fast_hot_low.
+     - test_dr10_bias_current_at_fast_hot_low, and test_bias_current_at_typ_against_the_branch_sum. bias_current in the sweep bench is not written yet.
+   * - DR11
+     - 30 Monte Carlo sweeps and the five-corner sweeps came to about 11 million time points, which 2 cores cannot run in the time that CI allows.
+     - Breaks the 60 minute CI limit
+     - The short mc bench, measured times for each bench, and a signoff run under 40 minutes on 2 cores (CR1, RV3).
+     - The measured time of each bench and of .ci/run, recorded with each issue that adds a bench. The hand sizing takes about 3 s.
+
+The typ case of DR2 is the one case of this table that the hand model does not meet. It stays in as a listed miss with its figure of -21.63 dBm. The fault still fails the onset row, because a row fails when any corner fails and both cold corners leave the window.
 
 2. Cases of the second review
 =============================
@@ -76,7 +145,7 @@ The table lists the seven findings of the loop spike. All figures in it come fro
      - A shorted Rb raises A from 0.6 to 1 and moves the onset by 4.4 dB. Computed from the loop spike's onset, the hot corners move from -16.4 to about -20.8 dBm, which stays inside the window.
      - Weakens a required fault
      - None is needed, because the onset row then fails at typ (-22.3 dBm) and at both cold corners (-24.4 and -24.5 dBm), and a row fails when any corner fails.
-     - The rb_short_onset fault at five corners, and the same case in the hand model's tests. The core and the hand model are not built yet, and the fault stays pending.
+     - The rb_short_onset fault at five corners, and the same case in the hand model's tests (DR2 in section 1). The core is not built yet, and the fault stays pending.
    * - LS7
      - At -5 dBm the set point sits on the floor and the driver saturates over part of each period, so its current answers VBIAS with about 5 mS against 55 mS at quiescent and creeps to its final value with a time constant of about 200 ns. The loop spike's first figures, read 150 to 200 ns after the step, understated the ratio (2.58 for 2.73 at slow_hot) and overstated the speed.
      - Blocks settle at slow_hot
@@ -105,7 +174,7 @@ The table lists the findings RV1 to RV5. Their figures are hand estimates of tha
      - At balance both follower dividers draw the same current Id, the collector side's through RL and RS (8.165 kohm) and the replica side's through RREP (3.96 kohm with M = 24). The driver current becomes IQ - 25.5 Id, which with 2 uA per divider is -3.5 % at typ and 0.988 mA at slow_cold_low.
      - Blocks iq_quiescent at slow_cold_low
      - RS = (M - 1) RL with M = 50, so both sources are equal and the divider currents cancel within the rppd matching. The divider's pole joins the pole table.
-     - iq_quiescent at slow_cold_low in the sweep and mc benches, and a hand-model test that the shift stays below 0.5 % with the drawn divider. The benches and the hand model are not written yet.
+     - iq_quiescent at slow_cold_low in the sweep and mc benches, which are not written yet. The hand model's test_rv1_drawn_set_shifts_less_than_half_a_percent finds no shift with the drawn RL, RS and RREP and 0.10 % with RREP 1 % high, and test_rv1_unequal_sources_shift_the_current_by_3_5_percent repeats the failing case.
    * - RV2
      - The loop gain grows 2.4 to 2.6 times from slow_hot at -30 dBm to fast_cold near -8 dBm, and a real first stage's gm over its compensation capacitor adds 1.49 times. The plan allowed 2.1 times, and a 6 MHz crossover at slow_hot leaves about 28 degrees at fast_cold near -8 dBm.
      - Degrades settle_all and breaks the fix of DR7

@@ -8,14 +8,16 @@ On a fresh machine two commands are needed.
 
 | Command     | What it does                                                                 |
 |-------------|------------------------------------------------------------------------------|
-| `make`      | installs the Python packages that the generator and its tests import, then builds every cell into build/CELL/CELL.spice, .gds and .lef |
+| `make`      | installs the Python packages that the generator and its tests import, builds every cell into build/CELL/CELL.spice, .gds and .lef, and runs the hand sizing |
 | `make test` | builds, then runs pytest, `mypy --strict gavbias` and `signoff run signoff/primitives.toml` |
+
+`make sizing` runs the hand sizing alone. It prints the budgets of gavbias_core at the five corners of the specification and writes build/sizing/gavbias_core.sizes.toml, from which the core generator reads its sizes.
 
 CI runs `.ci/run`, which installs what it uses, runs `make test` with an empty HOME and prints the open items of signoff/pending.
 
 ## 2. Requirements
 
-The tools below must be on the machine. The generator itself needs only the Python standard library.
+The tools below must be on the machine. The generator itself needs only the Python standard library, and the hand sizing needs NumPy and SciPy, which `make` installs with pip.
 
 | Tool                 | Used for                                                         |
 |----------------------|------------------------------------------------------------------|
@@ -36,6 +38,7 @@ The sources are laid out as below. Everything under build/ is made by make.
 | gavbias/cells/   | one module per primitive with its parameter dataclass, and instances.toml with every cell that make builds |
 | gavbias/draw/    | layout plans and the KLayout script that draws them             |
 | gavbias/writers/ | SPICE and LEF writers                                           |
+| gavbias/sizing/  | hand sizing, the detector's Bessel law and the budgets of the core |
 | benches/         | ngspice decks run by signoff                                    |
 | signoff/         | configurations, copies of the locked limits, and pending        |
 | views/           | committed SPICE and LEF views, held equal to the built ones     |

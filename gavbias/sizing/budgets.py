@@ -14,9 +14,9 @@ from scipy.optimize import brentq
 
 from gavbias.sizing.corners import Corner, SizingError
 from gavbias.sizing.design import Design
-from gavbias.sizing.detector import LawPoint, detector_point, law_point, onset_dbm
+from gavbias.sizing.detector import LawPoint, detector_point, law_point
 from gavbias.sizing.kit_values import CMIM_FACTOR, rppd_factor
-from gavbias.sizing.rf_path import bandwidth_hz, driver_point, gain_db, voltage_gain
+from gavbias.sizing.rf_path import driver_point, voltage_gain
 
 LEVELS          = [float(dbm) for dbm in range(-30, -4)]
 FOLLOWER_SWING  = 0.15       # V below VDD that the output stage reaches

@@ -4,60 +4,60 @@
 
 from __future__ import annotations
 
-from dataclasses import dataclass, fields, replace
+from dataclasses import dataclass, replace
 from typing import Any
 
 
 @dataclass(frozen=True)
 class Design:
     # quiescent point and bias loop
-    iq_typ:          float = 1.46e-3      # A, driver current at 27 C
-    m:               int   = 50           # RREP over RL
-    g:               float = 0.6          # detector share of IREF
-    k:               int   = 4            # inverting stage mirror
-    rl:              float = 165.0        # ohm
-    floor:           float = 0.30         # V, replica node
+    iq_typ:            float = 1.46e-3   # A, driver current at 27 C
+    m:                 int   = 50        # RREP over RL
+    g:                 float = 0.6       # detector share of IREF
+    k:                 int   = 4         # inverting stage mirror
+    rl:                float = 165.0     # ohm
+    floor:             float = 0.30      # V, replica node
 
     # driver
-    fingers:         int   = 8
-    emitters:        int   = 4
-    ballast:         float = 2.5          # ohm per finger
-    cin:             float = 6e-12        # F
-    cout:            float = 10e-12       # F
-    termination:     float = 50.0         # ohm
-    rfeed:           float = 500.0        # ohm
-    cb:              float = 2e-12        # F
-    wiring_base:     float = 30e-15       # F
-    wiring_collector: float = 40e-15      # F
+    fingers:           int   = 8
+    emitters:          int   = 4
+    ballast:           float = 2.5       # ohm per finger
+    cin:               float = 6e-12     # F
+    cout:              float = 10e-12    # F
+    termination:       float = 50.0      # ohm
+    rfeed:             float = 500.0     # ohm
+    cb:                float = 2e-12     # F
+    wiring_base:       float = 30e-15    # F
+    wiring_collector:  float = 40e-15    # F
 
     # detector
-    attenuation:     float = 0.6          # RSH over Rb plus RSH
-    rsh:             float = 1000.0       # ohm
-    cdet:            float = 0.5e-12      # F
-    detector_fingers: int  = 4            # single-emitter fingers each of QDET and QDREF
-    detector_emitters: int = 1
-    detector_ballast: float = 50.0        # ohm per finger
+    attenuation:       float = 0.6       # RSH over Rb plus RSH
+    rsh:               float = 1000.0    # ohm
+    cdet:              float = 0.5e-12   # F
+    detector_fingers:  int   = 4         # single-emitter fingers each of QDET and QDREF
+    detector_emitters: int   = 1
+    detector_ballast:  float = 50.0      # ohm per finger
 
     # collector sense and follower
-    cs:              float = 0.2e-12      # F
-    follower_rout:   float = 1000.0       # ohm at 1 MHz
-    follower_ratio:  float = 1.49         # unity gain, fast_cold over slow_hot
-    follower_boost:  float = 40e-6        # A, tail boost on the floor
-    divider_upper:   float = 240e3        # ohm, follower input dividers
-    divider_lower:   float = 160e3        # ohm
-    margin_target:   float = 45.0         # degrees at the highest loop gain
+    cs:                float = 0.2e-12   # F
+    follower_rout:     float = 1000.0    # ohm at 1 MHz
+    follower_ratio:    float = 1.49      # unity gain, fast_cold over slow_hot
+    follower_boost:    float = 40e-6     # A, tail boost on the floor
+    divider_upper:     float = 240e3     # ohm, follower input dividers
+    divider_lower:     float = 160e3     # ohm
+    margin_target:     float = 45.0      # degrees at the highest loop gain
 
     # quiescent error terms, each a fraction of IQ
-    offset:          float = 1e-3         # V, follower at the set point
-    rrep_match:      float = 0.005
-    mirror_error:    float = 0.01         # k mirror, reaches IQ times g
-    divider_residual: float = 0.005
-    ptat_bend:       float = 0.005
+    offset:            float = 1e-3      # V, follower at the set point
+    rrep_match:        float = 0.005
+    mirror_error:      float = 0.01      # k mirror, reaches IQ times g
+    divider_residual:  float = 0.005
+    ptat_bend:         float = 0.005
 
     # bias branches at 27 C and -30 dBm, A
-    reference_core:  float = 16e-6
-    follower:        float = 83e-6
-    startup:         float = 3e-6
+    reference_core:    float = 16e-6
+    follower:          float = 83e-6
+    startup:           float = 3e-6
 
     @property
     def divider_ratio(self) -> float:
@@ -85,7 +85,3 @@ class Design:
 
 
 BASELINE = Design()
-
-
-def design_fields() -> list[str]:
-    return [field.name for field in fields(Design)]

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 
 import numpy as np
 from scipy.optimize import brentq
-from scipy.special import i0     
+from scipy.special import i0
 
 from gavbias.sizing.corners import Corner
 from gavbias.sizing.design import Design
@@ -30,10 +30,6 @@ def bessel_i0(x: float) -> float:
 def available_amplitude(dbm: float) -> float:
     """Amplitude across a matched 50 ohm load for an available power in dBm."""
     return math.sqrt(2.0 * SOURCE * 1e-3 * 10.0 ** (dbm / 10.0))
-
-
-def available_dbm(amplitude: float) -> float:
-    return 10.0 * math.log10(amplitude * amplitude / (2.0 * SOURCE * 1e-3))
 
 
 # ----------------------------------------------------------------------------

@@ -95,7 +95,7 @@ RL of 180 ohm fails the ratio with the 0.3 V floor, and a 0.25 V floor slowed th
 6. Bias loop
 ============
 
-The follower's unity gain is set for 45 degrees at the highest unclipped loop gain of fast_cold, which lies at -9 dBm. That gives 0.641 MHz from the set point, or 1.60 MHz at the input pair's gates behind the 0.4 dividers. The follower spike's 0.9 MHz at the gates would leave 59.3 degrees there.
+The follower's unity gain is set for 45 degrees at the highest unclipped loop gain of fast_cold, which lies at -9 dBm. That gives 0.641 MHz from the set point, or 1.60 MHz at the input pair's gates behind the 0.4 dividers. The plan does not say where the follower spike's 0.9 MHz was taken. Taken at the gates it would leave 59.3 degrees at fast_cold, and taken at the set point only 36.1 degrees. The follower must therefore be measured from the set point when it is built.
 
 The table below gives the loop at each corner with that follower.
 

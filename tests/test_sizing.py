@@ -14,7 +14,7 @@ import pytest
 
 from gavbias.cells import registry
 from gavbias.cells.rppd_array import RppdArray
-from gavbias.sizing import budgets, detector, rf_path
+from gavbias.sizing import budgets, detector, report, rf_path
 from gavbias.sizing.__main__ import main
 from gavbias.sizing.corners import CORNER_NAMES, Corner, SizingError, load_corners
 from gavbias.sizing.design import BASELINE
@@ -359,3 +359,16 @@ def test_rv1_drawn_set_shifts_less_than_half_a_percent() -> None:
 
     # RREP 1 % high against the rest of the set
     assert abs(budgets.divider_shift(BASELINE, corner, rl, rs, 1.01 * rrep)) < 0.005
+
+
+@pytest.mark.parametrize("values, expected", [
+    ({"slow_hot": 2.70, "fast_hot_low": 2.71}, ("slow_hot", 2.70)),
+    ({"fast_hot_low": 2.71, "slow_hot": 2.70}, ("slow_hot", 2.70)),
+])
+def test_least_ratio_in_either_order(values: dict[str, float], expected: tuple[str, float]) -> None:
+    assert report.least(values) == expected
+
+
+def test_least_of_nothing_fails() -> None:
+    with pytest.raises(SizingError, match="no corner"):
+        report.least({})

@@ -58,7 +58,7 @@ def rectified(amplitude: float, thermal: float, degeneration: float, standing: f
 
 @dataclass(frozen=True)
 class Fault:
-    """A change to the detector that a fault of the brief makes."""
+    """A change to the detector that one of the planted faults of the core makes."""
     rb_shorted:  bool = False
     qdet_scale:  int  = 1      # emitters of each QDET finger, times
     twin_scale:  int  = 1      # emitters of each QDREF finger, times
@@ -71,7 +71,7 @@ INTACT = Fault()
 class DetectorPoint:
     standing:     float        # QDET current without RF, A
     finger:       NpnPoint     # one QDET finger at ID0
-    thermal:      float        # nf VT, V
+    thermal:      float        # nf VT with the base charge, V
     degeneration: float        # per finger, ohm
     attenuation:  float        # RFIN to the QDET junction
     impedance:    complex      # detector path seen at RFIN, ohm
@@ -147,19 +147,26 @@ def law_point(design: Design, corner: Corner, iq: float, dbm: float, fault: Faul
     term  = design.termination * rppd_factor(corner.res, corner.delta)
     open_circuit = 2.0 * available_amplitude(dbm)
 
-    # the driver input is taken at its own current, found by iteration
-    current = iq
-    for _ in range(6):
+    per_finger = detector.standing / design.detector_fingers
+    reference  = (1.0 - design.g) * iq / design.m
+    ceiling    = (corner.vdd - design.floor) / rl
+
+    def demand(current: float) -> tuple[float, float, float]:
+        """M IREF, RFIN amplitude and IDET rise, with the driver input loading RFIN at current."""
         load = 1.0 / (1.0 / term + 1.0 / input_impedance(design, corner, current) + 1.0 / detector.impedance)
         rfin = abs(open_circuit * load / (SOURCE + load))
-        x = detector.attenuation * rfin / detector.thermal
-        per_finger = detector.standing / design.detector_fingers
         rise = rectified(detector.attenuation * rfin, detector.thermal, detector.degeneration, per_finger)
-        reference = (1.0 - design.g) * iq / design.m
-        iref = reference + design.k * detector.standing * rise
-        law = design.m * iref
-        ceiling = (corner.vdd - design.floor) / rl
-        current = min(law, ceiling) if floor else law
+        return design.m * (reference + design.k * detector.standing * rise), rfin, rise
+
+    # the driver input depends on the driver's own current, so solve for it
+    top = ceiling if floor else 50.0 * iq
+    if demand(top)[0] >= top:
+        current = top
+    else:
+        current = float(brentq(lambda trial: demand(trial)[0] - trial, 0.5 * iq, top, xtol=1e-12))
+    law, rfin, rise = demand(current)
+    iref = law / design.m
+    x = detector.attenuation * rfin / detector.thermal
 
     return LawPoint(
         dbm       = dbm,

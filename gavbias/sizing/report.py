@@ -49,11 +49,12 @@ class CornerFigures:
 
 @dataclass(frozen=True)
 class Sizing:
-    design:         Design
-    corners:        dict[str, CornerFigures]
-    unity:          float       # follower at the set point, typical, Hz
-    plan_margin:    float       # degrees at fast_cold with the spike's unity gain
-    area:           Area
+    design:                Design
+    corners:               dict[str, CornerFigures]
+    unity:                 float    # follower at the set point, typical, Hz
+    plan_margin_gates:     float    # degrees at fast_cold, the spike's unity gain at the pair
+    plan_margin_set_point: float    # the same taken at the set point
+    area:                  Area
 
 
 def drawn_load() -> tuple[float, float, float]:
@@ -86,14 +87,28 @@ def size(design: Design, corners: dict[str, Corner], views: Path) -> Sizing:
             loop           = loop(design, corners, corner, unity),
             law            = law(design, corner),
         )
-    plan = loop(design, corners, corners["fast_cold"], PLAN_UNITY * design.divider_ratio)
-    return Sizing(design=design, corners=figures, unity=unity, plan_margin=plan.margin_peak,
-                  area=area(views))
+    cold = corners["fast_cold"]
+    return Sizing(
+        design                = design,
+        corners               = figures,
+        unity                 = unity,
+        plan_margin_gates     = loop(design, corners, cold, PLAN_UNITY * design.divider_ratio).margin_peak,
+        plan_margin_set_point = loop(design, corners, cold, PLAN_UNITY).margin_peak,
+        area                  = area(views),
+    )
 
 
 # ----------------------------------------------------------------------------
 # Table
 # ----------------------------------------------------------------------------
+
+def least(values: dict[str, float]) -> tuple[str, float]:
+    """Name and value of the smallest entry."""
+    if not values:
+        raise SizingError("no corner to compare")
+    name = min(values, key=lambda key: values[key])
+    return name, values[name]
+
 
 def _row(label: str, values: list[str]) -> str:
     return f"{label:<34}" + "".join(f"{value:>15}" for value in values)
@@ -168,11 +183,12 @@ def table(sizing: Sizing) -> str:
     lines.append(f"  iq_quiescent at fast_hot_low     {high * 1e3:.4f} mA, {100 * (1 - high / IQ_LIMITS[1]):.2f} % below the limit")
     lines.append(f"  gain_2g4 at slow_hot             {hot_gain:.2f} dB, {hot_gain - GAIN_LIMIT:.2f} dB above the limit,"
                  f" {hot_gain - GAIN_TARGET:+.2f} dB against {GAIN_TARGET} dB")
-    worst = min(sizing.corners.values(), key=lambda f: f.headroom.ratio_m5)
-    lines.append(f"  ratio_m5dbm, least               {worst.headroom.ratio_m5:.3f} at {worst.corner.name}")
+    name, ratio = least({name: f.headroom.ratio_m5 for name, f in sizing.corners.items()})
+    lines.append(f"  ratio_m5dbm, least               {ratio:.3f} at {name}")
     lines.append(f"  follower unity for {design.margin_target:.0f} degrees     {sizing.unity / 1e6:.3f} MHz at the set point,"
                  f" {sizing.unity / design.divider_ratio / 1e6:.3f} MHz at the pair's gates")
-    lines.append(f"  margin with 0.9 MHz at the gates {sizing.plan_margin:.1f} degrees at fast_cold")
+    lines.append(f"  margin with 0.9 MHz at the gates {sizing.plan_margin_gates:.1f} degrees at fast_cold")
+    lines.append(f"  with 0.9 MHz at the set point    {sizing.plan_margin_set_point:.1f} degrees at fast_cold")
     lines.append("")
 
     # trades

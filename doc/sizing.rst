@@ -128,8 +128,9 @@ Three hand figures are compared, each at one point, with ngspice on the kit's np
 Figure                             Hand         ngspice      Tolerance
 =================================  ===========  ===========  ==========
 gain at slow_hot, 1.566 mA         4.380 dB     4.404 dB     0.1 dB
+bandwidth at slow_hot              32.5 GHz     33.6 GHz     10 %
 QDET rectified at typ, 80 mV       4.769        4.751        1 %
 VBIAS at slow_cold_low, 1.053 mA   0.8368 V     0.8363 V     1.5 mV
 =================================  ===========  ===========  ==========
 
-The tests also compare the Bessel function with I0(1) = 1.2661, one onset with a hand calculation, the ladder poles with the roots of the ladder, the bias current at typ with the sum of its branches and the PTAT law at slow_cold_low with its formula. The kit values of the model are read back from the kit's model cards.
+The tests also compare the other printed figures with hand calculations at one point each. They cover the Bessel function against I0(1) = 1.2661, one onset, A against its resistive divider, the ratio on the floor, the law at -10 dBm against the bare Bessel law, the quiescent error sum, the ladder and sense poles, the crossover of a bare integrator, the bias current at typ against the sum of its branches, the PTAT law at slow_cold_low and the area of made-up views. The kit values of the model are read back from the kit's model cards.

@@ -372,3 +372,81 @@ def test_least_ratio_in_either_order(values: dict[str, float], expected: tuple[s
 def test_least_of_nothing_fails() -> None:
     with pytest.raises(SizingError, match="no corner"):
         report.least({})
+
+
+# ----------------------------------------------------------------------------
+# Further printed figures against hand values
+# ----------------------------------------------------------------------------
+
+def test_attenuation_at_typ_against_the_resistive_divider() -> None:
+    # 1 kohm against 667 ohm and the 133 ohm of CDET at 2.4 GHz, less the QDET input
+    hand = 1000.0 / abs(1000.0 + 666.7 - 1j / (2.0 * math.pi * 2.4e9 * 0.5e-12))
+    assert hand == pytest.approx(0.5981, abs=1e-4)
+    assert detector.detector_point(BASELINE, CORNERS["typ"], 1.46e-3).attenuation == pytest.approx(hand, rel=0.03)
+
+
+def test_ratio_on_the_floor_at_slow_hot() -> None:
+    # (1.08 V - 0.3 V) over IQ RL, with RL at wcs and 85 C
+    iq = reference("slow_hot")
+    rl = 165.0 * 1.1 * (1.0 + 170e-6 * 58.0 + 0.4e-6 * 58.0 ** 2)
+    hand = (1.08 - 0.3) / (iq * rl)
+    assert hand == pytest.approx(2.714, abs=1e-3)
+    assert budgets.headroom(BASELINE, CORNERS["slow_hot"]).floor_ratio == pytest.approx(hand, rel=1e-9)
+    assert ratio_m5("slow_hot") == pytest.approx(hand * iq / budgets.quiescent(BASELINE, CORNERS["slow_hot"]).at_m30,
+                                                 rel=1e-6)
+
+
+def test_law_at_minus_10_dbm_against_the_bare_bessel_law() -> None:
+    corner, iq = CORNERS["typ"], reference("typ")
+    point = law_point(BASELINE, corner, iq, -10.0)
+    hand = iq * (1.0 + 0.6 * (detector.bessel_i0(point.x) - 1.0))
+
+    # the ballast of the detector takes a few percent off the bare law
+    assert point.current == pytest.approx(hand, rel=0.03)
+    assert point.current < hand
+
+
+def test_sense_pole_at_typ() -> None:
+    assert budgets.sense_pole(BASELINE, CORNERS["typ"]) == pytest.approx(1.0 / (2.0 * math.pi * 8085.0 * 0.2e-12), rel=1e-9)
+
+
+def test_follower_unity_gives_the_target_margin_at_fast_cold() -> None:
+    unity = budgets.follower_unity(BASELINE, CORNERS)
+    assert budgets.loop(BASELINE, CORNERS, CORNERS["fast_cold"], unity).margin_peak == pytest.approx(45.0, abs=0.01)
+
+
+def test_follower_speed_spread_between_slow_hot_and_fast_cold() -> None:
+    hot = budgets.follower_speed(BASELINE, CORNERS, CORNERS["slow_hot"])
+    cold = budgets.follower_speed(BASELINE, CORNERS, CORNERS["fast_cold"])
+    assert budgets.follower_speed(BASELINE, CORNERS, CORNERS["typ"]) == pytest.approx(1.0, rel=1e-12)
+    assert cold / hot == pytest.approx(1.49, rel=1e-9)
+    assert cold > 1.0 > hot
+
+
+def test_quiescent_error_at_slow_cold_low() -> None:
+    # 1 mV over IQ RL of 0.1871 V, RREP 0.5 %, mirror 1 % of g, divider 0.5 %, bend 0.5 %
+    hand = 1e-3 / 0.18709 + 0.005 + 0.006 + 0.005 + 0.005
+    assert budgets.quiescent(BASELINE, CORNERS["slow_cold_low"]).error == pytest.approx(hand, rel=1e-3)
+
+
+def test_collector_swing_at_minus_5_dbm() -> None:
+    corner = CORNERS["typ"]
+    point = law_point(BASELINE, corner, reference("typ"), -5.0)
+    hand = 10.0 ** (rf_path.gain_db(BASELINE, corner, point.current) / 20.0) * point.rfin
+    assert budgets.headroom(BASELINE, corner).swing_m5 == pytest.approx(hand, rel=1e-9)
+
+
+def test_area_of_made_up_views(tmp_path: Path) -> None:
+    for cell in {*budgets.PLACED, *(cell for cell, _ in budgets.ESTIMATED.values())}:
+        (tmp_path / f"{cell}.lef").write_text(f"MACRO {cell}\n  SIZE 10.000 BY 10.000 ;\nEND {cell}\n")
+
+    # 17 placed cells and 6.15 estimated ones of 100 um2, with 30 % for wiring
+    result = budgets.area(tmp_path)
+    assert result.drawn == pytest.approx(1700.0)
+    assert result.estimated == pytest.approx(615.0)
+    assert result.total == pytest.approx(1.3 * 2315.0)
+
+
+def test_area_with_a_view_missing_fails(tmp_path: Path) -> None:
+    with pytest.raises(SizingError, match="cannot read the LEF view"):
+        budgets.area(tmp_path)

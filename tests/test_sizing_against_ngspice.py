@@ -19,19 +19,20 @@ from gavbias.sizing.corners import Corner, load_corners
 from gavbias.sizing.design import BASELINE
 from gavbias.sizing.detector import bessel_i0, detector_point, rectified
 from gavbias.sizing.kit_values import CMIM_FACTOR, rppd_factor
-from gavbias.sizing.rf_path import LOAD, RF_HZ, gain_db
+from gavbias.sizing.rf_path import LOAD, RF_HZ, bandwidth_hz, gain_db
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tests" / "cases"
 LIMITS  = ROOT / "signoff" / "gavbias_core.limits.toml"
 TIMEOUT = 60          # s, a hang guard; each run takes well under a second
 
-GAIN_DB_TOLERANCE  = 0.1      # dB
-CURRENT_TOLERANCE  = 0.01     # of the hand quiescent current
-DETECTOR_TOLERANCE = 0.01     # of the hand rectified ratio
-VBIAS_TOLERANCE    = 1.5e-3   # V
-DETECTOR_AMPLITUDE = 0.08     # V at the QDET base
-FAR                = 0.5      # relative distance of the wrong answers the detector test rules out
+GAIN_DB_TOLERANCE   = 0.1      # dB
+BANDWIDTH_TOLERANCE = 0.1      # of the hand bandwidth
+CURRENT_TOLERANCE   = 0.01     # of the hand quiescent current
+DETECTOR_TOLERANCE  = 0.01     # of the hand rectified ratio
+VBIAS_TOLERANCE     = 1.5e-3   # V
+DETECTOR_AMPLITUDE  = 0.08     # V at the QDET base
+FAR                 = 0.5      # relative distance of the wrong answers the detector test rules out
 
 
 class FigureError(ValueError):
@@ -123,9 +124,10 @@ def test_gain_at_slow_hot_agrees_with_ngspice(corners: dict[str, Corner], tmp_pa
     iq = quiescent_reference(BASELINE, corner)
     hand = gain_db(BASELINE, corner, iq)
 
-    figures = run_deck("sizing_gain_slow_hot.sp", {"iq": iq}, tmp_path, ("ic_ma", "gain_db"))
+    figures = run_deck("sizing_gain_slow_hot.sp", {"iq": iq}, tmp_path, ("ic_ma", "gain_db", "bw_ghz"))
     assert figures["ic_ma"] == pytest.approx(iq * 1e3, rel=CURRENT_TOLERANCE)
     assert figures["gain_db"] == pytest.approx(hand, abs=GAIN_DB_TOLERANCE)
+    assert figures["bw_ghz"] == pytest.approx(bandwidth_hz(BASELINE, corner, iq) / 1e9, rel=BANDWIDTH_TOLERANCE)
 
 
 # ----------------------------------------------------------------------------

@@ -209,7 +209,7 @@ def table(sizing: Sizing) -> str:
     lines.append(f"  drawn primitives, as placed      {sizing.area.drawn:.0f} um2")
     lines.append(f"  parts not drawn, estimated       {sizing.area.estimated:.0f} um2")
     lines.append(f"  core with wiring and spacing     {sizing.area.total:.0f} um2")
-    return "\n".join(lines) + "\n"
+    return "\n".join(line.rstrip() for line in lines) + "\n"
 
 
 # ----------------------------------------------------------------------------

@@ -61,5 +61,13 @@ echo "ic_ma = $&ic"
 ac lin 1 2.4G 2.4G
 let gain = db(v(rfout))
 echo "gain_db = $&gain"
+
+* upper -3 dB frequency below the gain's peak
+ac dec 100 100Meg 100G
+let peak = vecmax(vdb(rfout))
+let target = peak - 3
+meas ac upper when vdb(rfout)=$&target fall=last
+let bw = upper / 1e9
+echo "bw_ghz = $&bw"
 .endc
 .end

@@ -7,7 +7,7 @@ gavbias_core hand sizing
 
 The hand sizing closes the budgets of gavbias_core on paper, before the core is simulated. It is the Python package gavbias.sizing, run by ``make sizing``. It reads the five corners from the specification's limits file and the sizes of the drawn primitives from their committed LEF views. It prints one table and writes build/sizing/gavbias_core.sizes.toml, from which the core generator reads its sizes.
 
-The baseline values are those of gavbias architecture, section 4.5, held in gavbias/sizing/design.py. The sizing derives Rb, RREP, RS and ID0 from them and sets the follower's unity gain for the loop. Every figure in this datasheet comes from ``make sizing`` on the commit that added it.
+The baseline values are those of gavbias architecture, section 4.5, held in gavbias/sizing/design.py. The sizing derives Rb, RREP, RS and ID0 from them and sets the follower's unity gain for the loop. Every hand figure in this datasheet comes from ``make sizing`` on the commit that added it. The ngspice figures of section 8 come from the decks of tests/test_sizing_against_ngspice.py, run on the same commit.
 
 2. Model
 ========

@@ -75,7 +75,7 @@ def npn_point(corner: Corner, ic: float, emitters: int, vbc: float) -> NpnPoint:
     nf    = card.nf * (1.0 + card.tnf * corner.delta)
 
     # saturation currents at temperature
-    # the saturation current's temperature law takes the nominal nf, as the VBIC model does
+    # Is takes the nominal nf in its temperature law, as the kit's VBIC model does.
     saturation = card.is_ * area * scale.is_ * (rt ** card.xis * math.exp(-card.ea * (1.0 - rt) / vt)) ** (1.0 / card.nf)
     ideal_base = card.ibei * area * scale.ibei * (rt ** card.xii * math.exp(-card.eaie * (1.0 - rt) / vt)) ** (1.0 / card.nei)
     leak_base  = card.iben * area * (rt ** card.xin * math.exp(-card.eane * (1.0 - rt) / vt)) ** (1.0 / card.nen)
@@ -91,7 +91,11 @@ def npn_point(corner: Corner, ic: float, emitters: int, vbc: float) -> NpnPoint:
 
     vbe = nf * vt * math.log(ic / saturation)
     for _ in range(60):
-        vbe = nf * vt * math.log(ic * base_charge(vbe) / saturation)
+        previous, vbe = vbe, nf * vt * math.log(ic * base_charge(vbe) / saturation)
+        if abs(vbe - previous) < 1e-12:
+            break
+    else:
+        raise ValueError(f"no junction voltage for {ic:g} A at {corner.name}")
 
     step  = 1e-4
     slope = (math.log(base_charge(vbe + step)) - math.log(base_charge(vbe - step))) / (2.0 * step)

@@ -4,36 +4,20 @@
 
 from __future__ import annotations
 
-import os
-import re
-import subprocess
 from pathlib import Path
 
+import ngspice
 import pytest
 
-ROOT    = Path(__file__).resolve().parent.parent
-CASES   = ROOT / "tests" / "cases"
-FIGURE  = re.compile(r"^(?P<name>[a-z_0-9]+) = (?P<value>\S+)$")
-TIMEOUT = 60
+ROOT  = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 
-def run_bench(bench: str, standin: str, tmp_path: Path, vdd: float = 1.2) -> dict[str, float]:
+
+def run_bench(bench: str, standin: str, tmp_path: Path, names: tuple[str, ...], vdd: float = 1.2) -> dict[str, float]:
     """The bench deck as signoff feeds it, with the stand-in in place of the cell."""
     body = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     deck = [body[0], f".param vdd={vdd}", (CASES / standin).read_text(), *body[1:]]
-    path = tmp_path / f"{bench}.sp"
-    path.write_text("\n".join(deck) + "\n")
-
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, env=environment,
-                            capture_output=True, text=True, timeout=TIMEOUT, check=False)
-    assert result.returncode == 0, result.stdout + result.stderr
-
-    figures: dict[str, float] = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group("name")] = float(match.group("value"))
-    return figures
+    return ngspice.run(deck, tmp_path / f"{bench}.sp", names)
 
 
 # ----------------------------------------------------------------------------
@@ -41,21 +25,24 @@ def run_bench(bench: str, standin: str, tmp_path: Path, vdd: float = 1.2) -> dic
 # ----------------------------------------------------------------------------
 
 def test_mirror_bench_reads_a_ratio_of_4_1(tmp_path: Path) -> None:
-    figures = run_bench("mirror", "bench_standin_mirror.sp", tmp_path)
+    figures = run_bench("mirror", "bench_standin_mirror.sp", tmp_path,
+                        ("ratio", "ratio_err_pct", "vsg_v"))
     assert figures["ratio"] == pytest.approx(4.1, rel=1e-4)
     assert figures["ratio_err_pct"] == pytest.approx(2.5, abs=0.01)
     assert figures["vsg_v"] == pytest.approx(0.6, abs=1e-4)
 
 
 def test_rppd_bench_reads_rrep_1_2_percent_high(tmp_path: Path) -> None:
-    figures = run_bench("rppd", "bench_standin_rppd.sp", tmp_path)
+    figures = run_bench("rppd", "bench_standin_rppd.sp", tmp_path,
+                        ("rl_ohm", "match_err_pct", "rs_err_pct"))
     assert figures["rl_ohm"] == pytest.approx(165, rel=1e-6)
     assert figures["match_err_pct"] == pytest.approx(1.2, abs=1e-3)
     assert figures["rs_err_pct"] == pytest.approx(0.0, abs=1e-3)
 
 
 def test_cmim_bench_reads_six_picofarad(tmp_path: Path) -> None:
-    figures = run_bench("cmim", "bench_standin_cmim.sp", tmp_path)
+    figures = run_bench("cmim", "bench_standin_cmim.sp", tmp_path,
+                        ("cin_pf", "esr_ohm"))
 
     # a series R lowers the imaginary part by 1 + (w R C)^2, about 8e-5 here
     assert figures["cin_pf"] == pytest.approx(6.0, rel=2e-4)
@@ -63,5 +50,6 @@ def test_cmim_bench_reads_six_picofarad(tmp_path: Path) -> None:
 
 
 def test_npn_bench_reads_the_emitter_resistance(tmp_path: Path) -> None:
-    figures = run_bench("npn", "bench_standin_npn.sp", tmp_path)
+    figures = run_bench("npn", "bench_standin_npn.sp", tmp_path,
+                        ("re_eff_ohm",))
     assert figures["re_eff_ohm"] == pytest.approx(2.0, rel=0.005)

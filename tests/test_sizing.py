@@ -278,7 +278,10 @@ def test_missing_corner_fails(tmp_path: Path) -> None:
 
 @pytest.mark.parametrize("old, new, message", [
     ("temp    = 85", 'temp    = "hot"', "temp = 'hot' is not a number"),
-    ("vdd     = 1.08", "vdd     = 1.6", "vdd = 1.6 is outside"),
+    ("vdd     = 1.08", "vdd     = 1.51", "vdd = 1.51 is outside"),
+    ("vdd     = 1.08", "vdd     = 0.89", "vdd = 0.89 is outside"),
+    ("temp    = 85", "temp    = 150.5", "temp = 150.5 is outside"),
+    ("temp    = 85", "temp    = -55.5", "temp = -55.5 is outside"),
     ('res     = "wcs"', 'res     = "slow"', "res = 'slow', expected one of"),
     ('name    = "typ"', 'name    = "slow_hot"', "given twice"),
 ])
@@ -450,3 +453,15 @@ def test_area_of_made_up_views(tmp_path: Path) -> None:
 def test_area_with_a_view_missing_fails(tmp_path: Path) -> None:
     with pytest.raises(SizingError, match="cannot read the LEF view"):
         budgets.area(tmp_path)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("vdd     = 1.08", "vdd     = 1.5"),
+    ("vdd     = 1.08", "vdd     = 0.9"),
+    ("temp    = 85", "temp    = 150"),
+    ("temp    = 85", "temp    = -55"),
+])
+def test_corner_values_at_their_limits_are_read(tmp_path: Path, old: str, new: str) -> None:
+    path = tmp_path / "limits.toml"
+    path.write_text(LIMITS.read_text().replace(old, new, 1))
+    assert len(load_corners(path)) == 5

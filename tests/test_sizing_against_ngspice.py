@@ -4,16 +4,12 @@
 
 from __future__ import annotations
 
-import math
-import os
-import shutil
-import subprocess
 from collections.abc import Iterable, Mapping
 from pathlib import Path
 
+import ngspice
 import pytest
 
-from gavbias.kit import KIT_NAME
 from gavbias.sizing.budgets import headroom, quiescent, quiescent_reference
 from gavbias.sizing.corners import Corner, load_corners
 from gavbias.sizing.design import BASELINE
@@ -24,7 +20,6 @@ from gavbias.sizing.rf_path import LOAD, RF_HZ, bandwidth_hz, gain_db
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tests" / "cases"
 LIMITS  = ROOT / "signoff" / "gavbias_core.limits.toml"
-TIMEOUT = 60          # s, a hang guard; each run takes well under a second
 
 GAIN_DB_TOLERANCE   = 0.1      # dB
 BANDWIDTH_TOLERANCE = 0.1      # of the hand bandwidth
@@ -35,61 +30,15 @@ DETECTOR_AMPLITUDE  = 0.08     # V at the QDET base
 FAR                 = 0.5      # relative distance of the wrong answers the detector test rules out
 
 
-class FigureError(ValueError):
-    """A figure that the ngspice output lacks, gives twice or gives garbled."""
-
-
 # ----------------------------------------------------------------------------
 # Running a deck
 # ----------------------------------------------------------------------------
 
-def read_figures(output: str, names: Iterable[str]) -> dict[str, float]:
-    """The finite value of each 'name = value' line for names, every one exactly once."""
-    lines = [line.strip() for line in output.splitlines()]
-    figures: dict[str, float] = {}
-    for name in names:
-        given = [line[len(name) + 2:].strip() for line in lines if line.startswith(f"{name} =")]
-        if not given:
-            raise FigureError(f"{name}: missing from the ngspice output")
-        if len(given) > 1:
-            raise FigureError(f"{name}: given {len(given)} times in the ngspice output")
-        try:
-            value = float(given[0])
-        except ValueError:
-            raise FigureError(f"{name}: garbled value {given[0]!r} in the ngspice output") from None
-        if not math.isfinite(value):
-            raise FigureError(f"{name}: garbled value {given[0]!r} in the ngspice output")
-        figures[name] = value
-    return figures
-
-
-def spiceinit() -> Path:
-    """The kit's ngspice start-up file."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set, ngspice cannot find the kit's npn13G2")
-    path = Path(root) / KIT_NAME / "libs.tech" / "ngspice" / ".spiceinit"
-    if not path.is_file():
-        pytest.fail(f"{path} is missing, ngspice cannot find the kit's npn13G2")
-    return path
-
-
 def run_deck(case: str, params: Mapping[str, float], tmp_path: Path, names: Iterable[str]) -> dict[str, float]:
-    """The case deck with params after its title line, run in tmp_path beside the kit's start-up file."""
+    """The case deck with params after its title line, run beside the kit's start-up file."""
     body = (CASES / case).read_text().splitlines()
     values = " ".join(f"{name}={value!r}" for name, value in params.items())
-    path = tmp_path / case
-    path.write_text("\n".join([body[0], f".param {values}", *body[1:]]) + "\n")
-    shutil.copyfile(spiceinit(), tmp_path / ".spiceinit")
-
-    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK=KIT_NAME)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, env=environment,
-                            capture_output=True, text=True, timeout=TIMEOUT, check=False)
-    assert result.returncode == 0, result.stdout + result.stderr
-    try:
-        return read_figures(result.stdout, names)
-    except FigureError as error:
-        pytest.fail(f"{case}: {error}\n{result.stdout}{result.stderr}")
+    return ngspice.run([body[0], f".param {values}", *body[1:]], tmp_path / case, names, kit=True)
 
 
 # ----------------------------------------------------------------------------
@@ -186,7 +135,7 @@ def test_quiescent_vbias_at_slow_cold_low_agrees_with_ngspice(corners: dict[str,
     ("ic_ma = 1.56609\nic_ma = 1.56609\ngain_db = 4.40449\n", "ic_ma: given 2 times"),
 ])
 def test_a_missing_or_garbled_figure_fails(output: str, reason: str) -> None:
-    assert read_figures("ic_ma = 1.56609\ngain_db = 4.40449\n", ("ic_ma", "gain_db")) == {
+    assert ngspice.read_figures("ic_ma = 1.56609\ngain_db = 4.40449\n", ("ic_ma", "gain_db")) == {
         "ic_ma": 1.56609, "gain_db": 4.40449}
-    with pytest.raises(FigureError, match=reason):
-        read_figures(output, ("ic_ma", "gain_db"))
+    with pytest.raises(ngspice.FigureError, match=reason):
+        ngspice.read_figures(output, ("ic_ma", "gain_db"))

@@ -1,9 +1,12 @@
 # ============================================================================
 # kit_values.py  npn13G2, rppd and cmim model values of the kit
 # ============================================================================
+
 from __future__ import annotations
 
 from dataclasses import dataclass
+
+from gavbias.kit import NPN_NF, RPPD_SHEET_OHM
 
 
 # ----------------------------------------------------------------------------
@@ -13,7 +16,7 @@ from dataclasses import dataclass
 @dataclass(frozen=True)
 class VbicCard:
     is_:    float = 4.81e-17     # A
-    nf:     float = 1.018
+    nf:     float = NPN_NF
     tnf:    float = 1.5e-4       # 1/K
     ibei:   float = 1.9e-19      # A
     nei:    float = 1.066
@@ -85,9 +88,9 @@ HBT_CORNERS = {
 # rppd and cmim
 # ----------------------------------------------------------------------------
 
-RPPD_SHEET   = {"typ": 260.0, "wcs": 286.0, "bcs": 234.0}     # ohm per square
-RPPD_TC1     = 170e-6                                          # 1/K
-RPPD_TC2     = 0.4e-6                                          # 1/K2
+RPPD_SHEET   = {"typ": RPPD_SHEET_OHM, "wcs": 286.0, "bcs": 234.0}    # ohm per square
+RPPD_TC1     = 170e-6                                                 # 1/K
+RPPD_TC2     = 0.4e-6                                                 # 1/K2
 CMIM_FACTOR  = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
 
 

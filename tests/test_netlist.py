@@ -12,7 +12,7 @@ import pytest
 from gavbias import kit
 from gavbias.cells import registry
 from gavbias.cells.npn_array import NpnArray
-from gavbias.units import Micrometre, Ohm
+from gavbias.units import Micrometre, Milliampere, Ohm
 from gavbias.writers.spice import Instance, Subcircuit, write_subcircuit
 
 
@@ -52,7 +52,7 @@ def test_driver_array_matches_hand_count(table: registry.Table) -> None:
     assert ports == ["C", "B", "E", "VSS"]
     transistors = [line for line in lines if line.model == "npn13G2"]
     ballasts    = [line for line in lines if line.model == "rppd"]
-    assert len(transistors) == 8 and len(ballasts) == 16 and len(lines) == 24
+    assert len(transistors) == 8 and len(ballasts) == 32 and len(lines) == 40
 
     # one private emitter node per finger
     emitters = [line.nodes[2] for line in transistors]
@@ -61,11 +61,11 @@ def test_driver_array_matches_hand_count(table: registry.Table) -> None:
         assert len(line.nodes) == 4 and line.nodes[:2] == ["C", "B"] and line.nodes[3] == "VSS"
         assert line.params["Nx"] == "4"
 
-    # two strips from each emitter node to E
-    assert sorted(line.nodes[0] for line in ballasts) == sorted(emitters * 2)
+    # four strips from each emitter node to E
+    assert sorted(line.nodes[0] for line in ballasts) == sorted(emitters * 4)
     for line in ballasts:
         assert line.nodes[1:] == ["E", "VSS"]
-        assert (line.params["w"], line.params["l"]) == ("40u", "0.5u")
+        assert (line.params["w"], line.params["l"]) == ("20u", "0.5u")
 
     assert not re.search(r"\bm\s*=", text, re.IGNORECASE)
 
@@ -74,10 +74,10 @@ def test_driver_ballast_per_finger_by_hand(table: registry.Table) -> None:
     _, lines = parse(write_subcircuit(registry.subcircuit(table["npn_array_driver"], table)))
     strips = [line for line in lines if line.model == "rppd" and line.nodes[0] == "e1"]
 
-    # 260 ohm/sq over 0.5/40 sq is 3.25 ohm, and 2 x 35 ohm um over 40 um is 1.75 ohm
+    # 260 ohm/sq over 0.5/20 sq is 6.5 ohm, and 2 x 35 ohm um over 20 um is 3.5 ohm
     each = [kit.rppd_resistance(float(line.params["w"].rstrip("u")), float(line.params["l"].rstrip("u")))
             for line in strips]
-    assert each == pytest.approx([5.0, 5.0])
+    assert each == pytest.approx([10.0] * 4)
     assert 1.0 / sum(1.0 / value for value in each) == pytest.approx(2.5)
 
 
@@ -136,7 +136,10 @@ def test_multiplier_is_refused(key: str) -> None:
     (50.0,    1,  4.0,   0.5),
     (66.75,   1,  40.0,  10.0),
     (33.375,  2,  40.0,  10.0),
+    (10.0,    1,  20.0,  0.5),
+    (2.5,     4,  20.0,  0.5),
 ])
 def test_ballast_length_by_hand(ballast: float, strips: int, width: float, length: float) -> None:
-    cell = NpnArray("hand", 1, 1, 1, Ohm(ballast), strips, Micrometre(width), Micrometre(0.6), Micrometre(1.0))
+    cell = NpnArray("hand", 1, 1, 1, Ohm(ballast), strips, Micrometre(width), Micrometre(0.6), Micrometre(1.0),
+                    Milliampere(1.0))
     assert cell.ballast_length() == pytest.approx(length, abs=1e-9)

@@ -8,37 +8,47 @@ import pytest
 
 from gavbias.cells import registry
 from gavbias.cells.npn_array import NpnArray
+from gavbias.draw import rules
 from gavbias.draw.npn_array import check_base_jogs, check_columns
 from gavbias.draw.plan import Plan, Rect, bounding
 from gavbias.errors import ParameterError
 
-WIRE_SPACE = 600
+WIRE_SPACE     = 600
+VIA_PAD_WIDTH  = 290
+EMITTER_TOP    = 770       # of the npn13G2 PCell's Metal2 emitter strip
+EMITTER_HEIGHT = 1555
 
 
 # ----------------------------------------------------------------------------
-# Emitter columns
+# Emitter drops and base via pads
 # ----------------------------------------------------------------------------
 
-def metal2_spans(plan: Plan, *excluded: str) -> list[tuple[int, int]]:
-    """Distinct x spans of the Metal2 shapes that no excluded pin covers."""
-    buses = [pin.rect for pin in plan.pins if pin.name in excluded]
-    return sorted({(shape.rect.left, shape.rect.right) for shape in plan.shapes
-                   if shape.layer == "Metal2" and shape.rect not in buses})
+def drops(plan: Plan) -> list[tuple[int, int]]:
+    """x spans of the Metal2 drops, which leave each finger's emitter strip at its top."""
+    tops = {device.y + EMITTER_TOP for device in plan.devices if device.pcell == "npn13G2"}
+    return sorted((shape.rect.left, shape.rect.right) for shape in plan.shapes
+                  if shape.layer == "Metal2" and shape.rect.top in tops and shape.rect.height > EMITTER_HEIGHT)
 
 
-def test_driver_emitter_columns_keep_wire_space(table: registry.Table) -> None:
-    spans = metal2_spans(registry.plan(table["npn_array_driver"], table), "E")
+def via_pads(plan: Plan) -> list[tuple[int, int]]:
+    return sorted((shape.rect.left, shape.rect.right) for shape in plan.shapes
+                  if shape.layer == "Metal2" and shape.rect.width == VIA_PAD_WIDTH)
 
-    # two columns under each of the 8 fingers, one for each ballast strip
-    assert len(spans) == 16
+
+def test_driver_drops_keep_wire_space(table: registry.Table) -> None:
+    spans = drops(registry.plan(table["npn_array_driver"], table))
+
+    # one drop as wide as the emitter strip under each of the 8 fingers
+    assert len(spans) == 8 and {right - left for left, right in spans} == {7400}
     for (_, right), (left, _) in zip(spans, spans[1:]):
         assert left - right >= WIRE_SPACE
 
 
 def test_detector_via_pads_keep_wire_space(table: registry.Table) -> None:
-    spans = metal2_spans(registry.plan(table["npn_array_detector"], table), "E", "C2")
+    plan  = registry.plan(table["npn_array_detector"], table)
+    spans = sorted(drops(plan) + via_pads(plan))
 
-    # one emitter column under each of the 8 fingers, and a base via pad beside each of QDREF's 4
+    # one drop under each of the 8 fingers, and a base via pad beside each of QDREF's 4
     assert len(spans) == 12
     for (_, right), (left, _) in zip(spans, spans[1:]):
         assert left - right >= WIRE_SPACE
@@ -47,7 +57,7 @@ def test_detector_via_pads_keep_wire_space(table: registry.Table) -> None:
 def test_detector_buses_lie_on_their_metals(table: registry.Table) -> None:
     plan = registry.plan(table["npn_array_detector"], table)
     assert {pin.name: pin.layer for pin in plan.pins} == {
-        "C1": "Metal1", "B1": "Metal1", "C2": "Metal2", "B2": "Metal3", "E": "Metal2", "VSS": "Metal1",
+        "C1": "Metal1", "B1": "Metal1", "C2": "Metal2", "B2": "Metal3", "E": "Metal4", "VSS": "Metal1",
     }
 
 
@@ -127,7 +137,18 @@ def test_empty_rectangle_is_refused(corners: tuple[int, int, int, int]) -> None:
 
 def test_driver_plan_round_trips_through_json(table: registry.Table) -> None:
     plan = registry.plan(table["npn_array_driver"], table)
+    assert any(device.turned for device in plan.devices)
     assert Plan.from_json(plan.to_json()) == plan
+
+
+def test_a_quarter_turn_puts_the_terminals_beside_the_body() -> None:
+    assert Rect(1, 2, 3, 4).turned() == Rect(-4, 1, -2, 3)
+
+    # the 0.5 um body runs from x = -500 to 0 once turned
+    upper, lower = rules.rppd_terminals(20000, 500, turned=True)
+    assert upper.right < -500 and lower.left > 0
+    assert upper.height == lower.height == 20000 - 40
+    assert rules.rppd_size(rules.rppd_bbox(20000, 500).turned(), turned=True) == (20000, 500)
 
 
 # ----------------------------------------------------------------------------

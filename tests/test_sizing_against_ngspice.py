@@ -53,7 +53,7 @@ def corners() -> dict[str, Corner]:
 def check_driver_copy(corner: Corner, celsius: float, res: float) -> None:
     """The driver values and corner that the driver decks write out by hand."""
     design = BASELINE
-    assert (design.fingers, design.emitters, design.ballast) == (8, 4, 2.5)
+    assert (design.fingers, design.emitters, design.ballast, design.emitter_wiring) == (8, 4, 2.5, 0.99)
     assert (design.rl, design.rfeed, design.rs) == (165.0, 500.0, 8085.0)
     assert (design.cin, design.cb, design.cs, design.cout) == (6e-12, 2e-12, 0.2e-12, 10e-12)
     assert (design.wiring_base, design.wiring_collector, design.follower_rout) == (30e-15, 40e-15, 1000.0)
@@ -73,7 +73,8 @@ def test_gain_at_slow_hot_agrees_with_ngspice(corners: dict[str, Corner], tmp_pa
     iq = quiescent_reference(BASELINE, corner)
     hand = gain_db(BASELINE, corner, iq)
 
-    figures = run_deck("sizing_gain_slow_hot.sp", {"iq": iq}, tmp_path, ("ic_ma", "gain_db", "bw_ghz"))
+    figures = run_deck("sizing_gain_slow_hot.sp", {"iq": iq, "re_finger": BASELINE.emitter_series}, tmp_path,
+                       ("ic_ma", "gain_db", "bw_ghz"))
     assert figures["ic_ma"] == pytest.approx(iq * 1e3, rel=CURRENT_TOLERANCE)
     assert figures["gain_db"] == pytest.approx(hand, abs=GAIN_DB_TOLERANCE)
     assert figures["bw_ghz"] == pytest.approx(bandwidth_hz(BASELINE, corner, iq) / 1e9, rel=BANDWIDTH_TOLERANCE)
@@ -118,7 +119,8 @@ def test_quiescent_vbias_at_slow_cold_low_agrees_with_ngspice(corners: dict[str,
     iq = quiescent(BASELINE, corner).at_m30
     hand = headroom(BASELINE, corner).vbias
 
-    figures = run_deck("sizing_vbias_slow_cold_low.sp", {"iq": iq}, tmp_path, ("ic_ma", "vbias_v"))
+    figures = run_deck("sizing_vbias_slow_cold_low.sp", {"iq": iq, "re_finger": BASELINE.emitter_series}, tmp_path,
+                       ("ic_ma", "vbias_v"))
     assert figures["ic_ma"] == pytest.approx(iq * 1e3, rel=CURRENT_TOLERANCE)
     assert figures["vbias_v"] == pytest.approx(hand, abs=VBIAS_TOLERANCE)
 

@@ -6,7 +6,7 @@ from __future__ import annotations
 
 import pytest
 
-from gavbias.units import Micrometre, Ohm, Quantity, UnitError, parse_quantity
+from gavbias.units import Micrometre, Milliampere, Ohm, Quantity, UnitError, parse_quantity
 
 
 @pytest.mark.parametrize("text, kind, value", [
@@ -16,6 +16,8 @@ from gavbias.units import Micrometre, Ohm, Quantity, UnitError, parse_quantity
     ("500 nm",     Micrometre,  0.5),
     ("0.5um",      Micrometre,  0.5),
     ("2e-3 mm",    Micrometre,  2.0),
+    ("1 mA",       Milliampere, 1.0),
+    ("50 uA",      Milliampere, 0.05),
 ])
 def test_reads_into_base_unit(text: str, kind: type[Quantity], value: float) -> None:
     quantity = parse_quantity(text, kind)
@@ -36,6 +38,9 @@ def test_reads_into_base_unit(text: str, kind: type[Quantity], value: float) -> 
     (0.5,         Micrometre),
     (True,        Micrometre),
     (None,        Micrometre),
+    ("1 A",       Milliampere),
+    ("1 ma",      Milliampere),
+    ("1 mA peak", Milliampere),
 ])
 def test_garbled_text_fails(text: object, kind: type[Quantity]) -> None:
     with pytest.raises(UnitError):

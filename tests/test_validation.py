@@ -43,11 +43,13 @@ def edited(rows: Rows, cell: str, changes: dict[str, Any]) -> Rows:
 # Limits
 # ----------------------------------------------------------------------------
 
-# Ballast limits hold per finger at the row's own width and strip count, two
-# strips of 40 um for the driver and one of 4 um for the detector. A 0.5 um
-# wide rppd spans only 400 to 500 ohm, so that row takes 450 ohm on one strip.
-# Under a 40 um strip the outer single-emitter fingers overlap its terminal by
-# only 0.8 um, room for one emitter column, so that row takes one strip.
+# Ballast limits hold per finger at the row's own width and strip count, four
+# strips of 20 um for the driver and one of 4 um for the detector. The strips
+# stand turned under their finger, so the longest one is set by the finger
+# pitch: 1.24 um for four under Nx 4, 4.88 um for one under Nx 1. A 0.5 um
+# wide rppd spans only 400 to 500 ohm and holds one Via1 cut a terminal, so
+# that row takes 450 ohm on one strip and 0.4 mA a finger. Eight strips fit
+# only under Nx 8 or more.
 EDGES = [
     # cell      field             inside        past           other fields
     (DRIVER,    "devices",        1,            0,             {}),
@@ -56,20 +58,24 @@ EDGES = [
     (DRIVER,    "fingers",        16,           17,            {}),
     (DETECTOR,  "fingers",        8,            10,            {}),
     (DETECTOR,  "fingers",        2,            3,             {}),
-    (DRIVER,    "emitters",       1,            0,             {"ballast": "5 ohm", "ballast_strips": 1}),
+    (DRIVER,    "emitters",       1,            0,             {"ballast": "10 ohm", "ballast_strips": 1}),
     (DRIVER,    "emitters",       10,           11,            {}),
-    (DRIVER,    "ballast_strips", 1,            0,             {"ballast": "5 ohm"}),
-    (DRIVER,    "ballast_strips", 4,            5,             {}),
-    (DRIVER,    "ballast_width",  "0.5 um",     "0.499 um",    {"ballast": "450 ohm", "ballast_strips": 1}),
-    (DRIVER,    "ballast_width",  "50 um",      "50.001 um",   {}),
+    (DRIVER,    "ballast_strips", 1,            0,             {"ballast": "10 ohm"}),
+    (DRIVER,    "ballast_strips", 8,            9,             {"ballast": "1.25 ohm", "emitters": 8}),
+    (DRIVER,    "ballast_width",  "0.5 um",     "0.499 um",    {"ballast": "450 ohm", "ballast_strips": 1,
+                                                                "finger_current": "0.4 mA"}),
+    (DRIVER,    "ballast_width",  "50 um",      "50.001 um",   {"ballast": "1.5 ohm"}),
     (DRIVER,    "ring_width",     "0.3 um",     "0.299 um",    {}),
     (DRIVER,    "ring_width",     "5 um",       "5.001 um",    {}),
     (DRIVER,    "ring_space",     "0.6 um",     "0.599 um",    {}),
     (DRIVER,    "ring_space",     "10 um",      "10.001 um",   {}),
     (DRIVER,    "ballast",        "2.5 ohm",    "2.49 ohm",    {}),
-    (DRIVER,    "ballast",        "33.375 ohm", "33.38 ohm",   {}),
+    (DRIVER,    "ballast",        "4.905 ohm",  "4.906 ohm",   {}),
     (DETECTOR,  "ballast",        "50 ohm",     "49.99 ohm",   {}),
-    (DETECTOR,  "ballast",        "500 ohm",    "500.01 ohm",  {}),
+    (DETECTOR,  "ballast",        "334.7 ohm",  "334.71 ohm",  {}),
+    (DRIVER,    "finger_current", "1 uA",       "0.999 uA",    {}),
+    (DRIVER,    "finger_current", "2 mA",       "2.001 mA",    {}),
+    (DETECTOR,  "finger_current", "1.85 mA",    "1.851 mA",    {}),
     (RING,      "inner_space",    "0.6 um",     "0.599 um",    {}),
     (RING,      "inner_space",    "20 um",      "20.001 um",   {}),
     (RING,      "ptap_width",     "0.3 um",     "0.299 um",    {}),
@@ -160,17 +166,20 @@ def test_value_just_past_fails(rows: Rows, write_table: TableWriter,
 # ----------------------------------------------------------------------------
 
 GARBLED = [
-    pytest.param(DRIVER, "ballast", "5 um", "2.5 ohm to 33.38 ohm", id="ballast-in-um"),
-    pytest.param(DRIVER, "ballast", "five ohm", "2.5 ohm to 33.38 ohm", id="ballast-in-words"),
+    pytest.param(DRIVER, "ballast", "5 um", "2.5 ohm to 4.905 ohm", id="ballast-in-um"),
+    pytest.param(DRIVER, "ballast", "five ohm", "2.5 ohm to 4.905 ohm", id="ballast-in-words"),
     pytest.param(DRIVER, "ballast_width", "40 ohm", "0.5 um to 50 um", id="width-in-ohm"),
     pytest.param(DRIVER, "ring_width", 0.6, "0.3 um to 5 um", id="bare-float"),
     pytest.param(DRIVER, "ring_space", "1", "0.6 um to 10 um", id="bare-number-text"),
     pytest.param(DRIVER, "emitters", "4", "1 to 10", id="int-as-text"),
     pytest.param(DRIVER, "fingers", True, "1 to 16", id="int-as-bool"),
     pytest.param(DRIVER, "devices", 1.0, "1 to 2", id="devices-as-float"),
-    pytest.param(DRIVER, "ballast_strips", "two", "1 to 4", id="strips-in-words"),
+    pytest.param(DRIVER, "ballast_strips", "two", "1 to 8", id="strips-in-words"),
+    pytest.param(DRIVER, "finger_current", "1 mA a finger", "0.001 mA to 2 mA", id="current-with-words"),
+    pytest.param(DRIVER, "finger_current", "1 A", "0.001 mA to 2 mA", id="current-in-amperes"),
+    pytest.param(DRIVER, "finger_current", MISSING, "0.001 mA to 2 mA", id="missing-current"),
     pytest.param(RING, "inner_space", MISSING, "0.6 um to 20 um", id="missing"),
-    pytest.param(DRIVER, "ballast", MISSING, "2.5 ohm to 33.38 ohm", id="missing-ballast"),
+    pytest.param(DRIVER, "ballast", MISSING, "2.5 ohm to 4.905 ohm", id="missing-ballast"),
     pytest.param(DETECTOR, "devices", MISSING, "1 to 2", id="missing-devices"),
     pytest.param(DRIVER, "ballast_width", "forty um", "0.5 um to 50 um", id="width-in-words"),
     pytest.param(MIRROR, "polarity", "PMOS", "one of nmos, pmos", id="polarity-in-capitals"),

@@ -8,13 +8,13 @@ MACRO npn_array_driver
   CLASS BLOCK ;
   FOREIGN npn_array_driver 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 101.260 BY 36.730 ;
+  SIZE 101.260 BY 44.450 ;
   PIN C
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.055 33.100 97.205 35.100 ;
+        RECT 4.055 34.820 97.205 42.820 ;
     END
   END C
   PIN B
@@ -22,7 +22,7 @@ MACRO npn_array_driver
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.005 22.790 97.255 24.790 ;
+        RECT 4.005 24.510 97.255 26.510 ;
     END
   END B
   PIN VSS
@@ -37,136 +37,177 @@ MACRO npn_array_driver
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal2 ;
-        RECT 6.150 1.630 95.110 3.630 ;
+      LAYER Metal4 ;
+        RECT 1.930 1.850 99.330 21.810 ;
     END
   END E
   OBS
       LAYER Metal1 ;
-        RECT 0.030 0.630 0.630 36.100 ;
-        RECT 0.030 36.100 100.630 36.700 ;
-        RECT 4.005 24.790 11.505 27.700 ;
-        RECT 4.055 29.740 11.455 33.100 ;
-        RECT 4.630 27.935 5.330 29.490 ;
-        RECT 6.150 4.410 46.110 4.710 ;
-        RECT 6.150 5.470 46.110 5.770 ;
-        RECT 6.150 6.730 46.110 7.030 ;
-        RECT 6.150 7.790 46.110 8.090 ;
-        RECT 6.150 9.050 46.110 9.350 ;
-        RECT 6.150 10.110 46.110 10.410 ;
-        RECT 6.150 11.370 46.110 11.670 ;
-        RECT 6.150 12.430 46.110 12.730 ;
-        RECT 6.150 13.690 46.110 13.990 ;
-        RECT 6.150 14.750 46.110 15.050 ;
-        RECT 6.150 16.010 46.110 16.310 ;
-        RECT 6.150 17.070 46.110 17.370 ;
-        RECT 6.150 18.330 46.110 18.630 ;
-        RECT 6.150 19.390 46.110 19.690 ;
-        RECT 6.150 20.650 46.110 20.950 ;
-        RECT 6.150 21.710 46.110 22.010 ;
-        RECT 6.480 27.935 7.180 29.490 ;
-        RECT 8.330 27.935 9.030 29.490 ;
-        RECT 10.180 27.935 10.880 29.490 ;
-        RECT 16.255 24.790 23.755 27.700 ;
-        RECT 16.305 29.740 23.705 33.100 ;
-        RECT 16.880 27.935 17.580 29.490 ;
-        RECT 18.730 27.935 19.430 29.490 ;
-        RECT 20.580 27.935 21.280 29.490 ;
-        RECT 22.430 27.935 23.130 29.490 ;
-        RECT 28.505 24.790 36.005 27.700 ;
-        RECT 28.555 29.740 35.955 33.100 ;
-        RECT 29.130 27.935 29.830 29.490 ;
-        RECT 30.980 27.935 31.680 29.490 ;
-        RECT 32.830 27.935 33.530 29.490 ;
-        RECT 34.680 27.935 35.380 29.490 ;
-        RECT 40.755 24.790 48.255 27.700 ;
-        RECT 40.805 29.740 48.205 33.100 ;
-        RECT 41.380 27.935 42.080 29.490 ;
-        RECT 43.230 27.935 43.930 29.490 ;
-        RECT 45.080 27.935 45.780 29.490 ;
-        RECT 46.930 27.935 47.630 29.490 ;
-        RECT 53.005 24.790 60.505 27.700 ;
-        RECT 53.055 29.740 60.455 33.100 ;
-        RECT 53.630 27.935 54.330 29.490 ;
-        RECT 55.150 4.410 95.110 4.710 ;
-        RECT 55.150 5.470 95.110 5.770 ;
-        RECT 55.150 6.730 95.110 7.030 ;
-        RECT 55.150 7.790 95.110 8.090 ;
-        RECT 55.150 9.050 95.110 9.350 ;
-        RECT 55.150 10.110 95.110 10.410 ;
-        RECT 55.150 11.370 95.110 11.670 ;
-        RECT 55.150 12.430 95.110 12.730 ;
-        RECT 55.150 13.690 95.110 13.990 ;
-        RECT 55.150 14.750 95.110 15.050 ;
-        RECT 55.150 16.010 95.110 16.310 ;
-        RECT 55.150 17.070 95.110 17.370 ;
-        RECT 55.150 18.330 95.110 18.630 ;
-        RECT 55.150 19.390 95.110 19.690 ;
-        RECT 55.150 20.650 95.110 20.950 ;
-        RECT 55.150 21.710 95.110 22.010 ;
-        RECT 55.480 27.935 56.180 29.490 ;
-        RECT 57.330 27.935 58.030 29.490 ;
-        RECT 59.180 27.935 59.880 29.490 ;
-        RECT 65.255 24.790 72.755 27.700 ;
-        RECT 65.305 29.740 72.705 33.100 ;
-        RECT 65.880 27.935 66.580 29.490 ;
-        RECT 67.730 27.935 68.430 29.490 ;
-        RECT 69.580 27.935 70.280 29.490 ;
-        RECT 71.430 27.935 72.130 29.490 ;
-        RECT 77.505 24.790 85.005 27.700 ;
-        RECT 77.555 29.740 84.955 33.100 ;
-        RECT 78.130 27.935 78.830 29.490 ;
-        RECT 79.980 27.935 80.680 29.490 ;
-        RECT 81.830 27.935 82.530 29.490 ;
-        RECT 83.680 27.935 84.380 29.490 ;
-        RECT 89.755 24.790 97.255 27.700 ;
-        RECT 89.805 29.740 97.205 33.100 ;
-        RECT 90.380 27.935 91.080 29.490 ;
-        RECT 92.230 27.935 92.930 29.490 ;
-        RECT 94.080 27.935 94.780 29.490 ;
-        RECT 95.930 27.935 96.630 29.490 ;
-        RECT 100.630 0.630 101.230 36.700 ;
+        RECT 0.030 0.630 0.630 43.820 ;
+        RECT 0.030 43.820 100.630 44.420 ;
+        RECT 1.930 1.850 3.895 21.810 ;
+        RECT 4.005 26.510 11.505 29.420 ;
+        RECT 4.055 29.655 11.455 31.210 ;
+        RECT 4.055 31.460 11.455 34.820 ;
+        RECT 4.655 1.850 6.215 21.810 ;
+        RECT 6.975 1.850 8.535 21.810 ;
+        RECT 9.295 1.850 10.855 21.810 ;
+        RECT 11.615 1.850 13.580 21.810 ;
+        RECT 14.180 1.850 16.145 21.810 ;
+        RECT 16.255 26.510 23.755 29.420 ;
+        RECT 16.305 29.655 23.705 31.210 ;
+        RECT 16.305 31.460 23.705 34.820 ;
+        RECT 16.905 1.850 18.465 21.810 ;
+        RECT 19.225 1.850 20.785 21.810 ;
+        RECT 21.545 1.850 23.105 21.810 ;
+        RECT 23.865 1.850 25.830 21.810 ;
+        RECT 26.430 1.850 28.395 21.810 ;
+        RECT 28.505 26.510 36.005 29.420 ;
+        RECT 28.555 29.655 35.955 31.210 ;
+        RECT 28.555 31.460 35.955 34.820 ;
+        RECT 29.155 1.850 30.715 21.810 ;
+        RECT 31.475 1.850 33.035 21.810 ;
+        RECT 33.795 1.850 35.355 21.810 ;
+        RECT 36.115 1.850 38.080 21.810 ;
+        RECT 38.680 1.850 40.645 21.810 ;
+        RECT 40.755 26.510 48.255 29.420 ;
+        RECT 40.805 29.655 48.205 31.210 ;
+        RECT 40.805 31.460 48.205 34.820 ;
+        RECT 41.405 1.850 42.965 21.810 ;
+        RECT 43.725 1.850 45.285 21.810 ;
+        RECT 46.045 1.850 47.605 21.810 ;
+        RECT 48.365 1.850 50.330 21.810 ;
+        RECT 50.930 1.850 52.895 21.810 ;
+        RECT 53.005 26.510 60.505 29.420 ;
+        RECT 53.055 29.655 60.455 31.210 ;
+        RECT 53.055 31.460 60.455 34.820 ;
+        RECT 53.655 1.850 55.215 21.810 ;
+        RECT 55.975 1.850 57.535 21.810 ;
+        RECT 58.295 1.850 59.855 21.810 ;
+        RECT 60.615 1.850 62.580 21.810 ;
+        RECT 63.180 1.850 65.145 21.810 ;
+        RECT 65.255 26.510 72.755 29.420 ;
+        RECT 65.305 29.655 72.705 31.210 ;
+        RECT 65.305 31.460 72.705 34.820 ;
+        RECT 65.905 1.850 67.465 21.810 ;
+        RECT 68.225 1.850 69.785 21.810 ;
+        RECT 70.545 1.850 72.105 21.810 ;
+        RECT 72.865 1.850 74.830 21.810 ;
+        RECT 75.430 1.850 77.395 21.810 ;
+        RECT 77.505 26.510 85.005 29.420 ;
+        RECT 77.555 29.655 84.955 31.210 ;
+        RECT 77.555 31.460 84.955 34.820 ;
+        RECT 78.155 1.850 79.715 21.810 ;
+        RECT 80.475 1.850 82.035 21.810 ;
+        RECT 82.795 1.850 84.355 21.810 ;
+        RECT 85.115 1.850 87.080 21.810 ;
+        RECT 87.680 1.850 89.645 21.810 ;
+        RECT 89.755 26.510 97.255 29.420 ;
+        RECT 89.805 29.655 97.205 31.210 ;
+        RECT 89.805 31.460 97.205 34.820 ;
+        RECT 90.405 1.850 91.965 21.810 ;
+        RECT 92.725 1.850 94.285 21.810 ;
+        RECT 95.045 1.850 96.605 21.810 ;
+        RECT 97.365 1.850 99.330 21.810 ;
+        RECT 100.630 0.630 101.230 44.420 ;
       LAYER Metal2 ;
-        RECT 4.055 27.935 11.455 29.490 ;
-        RECT 6.150 3.630 7.650 20.945 ;
-        RECT 6.150 21.715 7.650 27.935 ;
-        RECT 8.250 3.630 9.750 18.625 ;
-        RECT 8.250 19.395 9.750 27.935 ;
-        RECT 16.305 27.935 23.705 29.490 ;
-        RECT 18.205 3.630 19.705 16.305 ;
-        RECT 18.205 17.075 19.705 27.935 ;
-        RECT 20.305 3.630 21.805 13.985 ;
-        RECT 20.305 14.755 21.805 27.935 ;
-        RECT 28.555 27.935 35.955 29.490 ;
-        RECT 30.455 3.630 31.955 11.665 ;
-        RECT 30.455 12.435 31.955 27.935 ;
-        RECT 32.555 3.630 34.055 9.345 ;
-        RECT 32.555 10.115 34.055 27.935 ;
-        RECT 40.805 27.935 48.205 29.490 ;
-        RECT 42.510 3.630 44.010 7.025 ;
-        RECT 42.510 7.795 44.010 27.935 ;
-        RECT 44.610 3.630 46.110 4.705 ;
-        RECT 44.610 5.475 46.110 27.935 ;
-        RECT 53.055 27.935 60.455 29.490 ;
-        RECT 55.150 3.630 56.650 20.945 ;
-        RECT 55.150 21.715 56.650 27.935 ;
-        RECT 57.250 3.630 58.750 18.625 ;
-        RECT 57.250 19.395 58.750 27.935 ;
-        RECT 65.305 27.935 72.705 29.490 ;
-        RECT 67.205 3.630 68.705 16.305 ;
-        RECT 67.205 17.075 68.705 27.935 ;
-        RECT 69.305 3.630 70.805 13.985 ;
-        RECT 69.305 14.755 70.805 27.935 ;
-        RECT 77.555 27.935 84.955 29.490 ;
-        RECT 79.455 3.630 80.955 11.665 ;
-        RECT 79.455 12.435 80.955 27.935 ;
-        RECT 81.555 3.630 83.055 9.345 ;
-        RECT 81.555 10.115 83.055 27.935 ;
-        RECT 89.805 27.935 97.205 29.490 ;
-        RECT 91.510 3.630 93.010 7.025 ;
-        RECT 91.510 7.795 93.010 27.935 ;
-        RECT 93.610 3.630 95.110 4.705 ;
-        RECT 93.610 5.475 95.110 27.935 ;
+        RECT 1.930 1.850 3.895 21.810 ;
+        RECT 4.055 22.410 11.455 31.210 ;
+        RECT 4.655 1.850 6.215 22.410 ;
+        RECT 6.975 1.850 8.535 21.810 ;
+        RECT 9.295 1.850 10.855 22.410 ;
+        RECT 11.615 1.850 13.580 21.810 ;
+        RECT 14.180 1.850 16.145 21.810 ;
+        RECT 16.305 22.410 23.705 31.210 ;
+        RECT 16.905 1.850 18.465 22.410 ;
+        RECT 19.225 1.850 20.785 21.810 ;
+        RECT 21.545 1.850 23.105 22.410 ;
+        RECT 23.865 1.850 25.830 21.810 ;
+        RECT 26.430 1.850 28.395 21.810 ;
+        RECT 28.555 22.410 35.955 31.210 ;
+        RECT 29.155 1.850 30.715 22.410 ;
+        RECT 31.475 1.850 33.035 21.810 ;
+        RECT 33.795 1.850 35.355 22.410 ;
+        RECT 36.115 1.850 38.080 21.810 ;
+        RECT 38.680 1.850 40.645 21.810 ;
+        RECT 40.805 22.410 48.205 31.210 ;
+        RECT 41.405 1.850 42.965 22.410 ;
+        RECT 43.725 1.850 45.285 21.810 ;
+        RECT 46.045 1.850 47.605 22.410 ;
+        RECT 48.365 1.850 50.330 21.810 ;
+        RECT 50.930 1.850 52.895 21.810 ;
+        RECT 53.055 22.410 60.455 31.210 ;
+        RECT 53.655 1.850 55.215 22.410 ;
+        RECT 55.975 1.850 57.535 21.810 ;
+        RECT 58.295 1.850 59.855 22.410 ;
+        RECT 60.615 1.850 62.580 21.810 ;
+        RECT 63.180 1.850 65.145 21.810 ;
+        RECT 65.305 22.410 72.705 31.210 ;
+        RECT 65.905 1.850 67.465 22.410 ;
+        RECT 68.225 1.850 69.785 21.810 ;
+        RECT 70.545 1.850 72.105 22.410 ;
+        RECT 72.865 1.850 74.830 21.810 ;
+        RECT 75.430 1.850 77.395 21.810 ;
+        RECT 77.555 22.410 84.955 31.210 ;
+        RECT 78.155 1.850 79.715 22.410 ;
+        RECT 80.475 1.850 82.035 21.810 ;
+        RECT 82.795 1.850 84.355 22.410 ;
+        RECT 85.115 1.850 87.080 21.810 ;
+        RECT 87.680 1.850 89.645 21.810 ;
+        RECT 89.805 22.410 97.205 31.210 ;
+        RECT 90.405 1.850 91.965 22.410 ;
+        RECT 92.725 1.850 94.285 21.810 ;
+        RECT 95.045 1.850 96.605 22.410 ;
+        RECT 97.365 1.850 99.330 21.810 ;
+      LAYER Metal3 ;
+        RECT 1.930 1.850 3.895 21.810 ;
+        RECT 4.055 22.410 11.455 23.910 ;
+        RECT 4.655 1.850 6.215 22.410 ;
+        RECT 6.975 1.850 8.535 21.810 ;
+        RECT 9.295 1.850 10.855 22.410 ;
+        RECT 11.615 1.850 13.580 21.810 ;
+        RECT 14.180 1.850 16.145 21.810 ;
+        RECT 16.305 22.410 23.705 23.910 ;
+        RECT 16.905 1.850 18.465 22.410 ;
+        RECT 19.225 1.850 20.785 21.810 ;
+        RECT 21.545 1.850 23.105 22.410 ;
+        RECT 23.865 1.850 25.830 21.810 ;
+        RECT 26.430 1.850 28.395 21.810 ;
+        RECT 28.555 22.410 35.955 23.910 ;
+        RECT 29.155 1.850 30.715 22.410 ;
+        RECT 31.475 1.850 33.035 21.810 ;
+        RECT 33.795 1.850 35.355 22.410 ;
+        RECT 36.115 1.850 38.080 21.810 ;
+        RECT 38.680 1.850 40.645 21.810 ;
+        RECT 40.805 22.410 48.205 23.910 ;
+        RECT 41.405 1.850 42.965 22.410 ;
+        RECT 43.725 1.850 45.285 21.810 ;
+        RECT 46.045 1.850 47.605 22.410 ;
+        RECT 48.365 1.850 50.330 21.810 ;
+        RECT 50.930 1.850 52.895 21.810 ;
+        RECT 53.055 22.410 60.455 23.910 ;
+        RECT 53.655 1.850 55.215 22.410 ;
+        RECT 55.975 1.850 57.535 21.810 ;
+        RECT 58.295 1.850 59.855 22.410 ;
+        RECT 60.615 1.850 62.580 21.810 ;
+        RECT 63.180 1.850 65.145 21.810 ;
+        RECT 65.305 22.410 72.705 23.910 ;
+        RECT 65.905 1.850 67.465 22.410 ;
+        RECT 68.225 1.850 69.785 21.810 ;
+        RECT 70.545 1.850 72.105 22.410 ;
+        RECT 72.865 1.850 74.830 21.810 ;
+        RECT 75.430 1.850 77.395 21.810 ;
+        RECT 77.555 22.410 84.955 23.910 ;
+        RECT 78.155 1.850 79.715 22.410 ;
+        RECT 80.475 1.850 82.035 21.810 ;
+        RECT 82.795 1.850 84.355 22.410 ;
+        RECT 85.115 1.850 87.080 21.810 ;
+        RECT 87.680 1.850 89.645 21.810 ;
+        RECT 89.805 22.410 97.205 23.910 ;
+        RECT 90.405 1.850 91.965 22.410 ;
+        RECT 92.725 1.850 94.285 21.810 ;
+        RECT 95.045 1.850 96.605 22.410 ;
+        RECT 97.365 1.850 99.330 21.810 ;
   END
 END npn_array_driver
 

@@ -9,8 +9,9 @@ from dataclasses import dataclass, field
 
 from gavbias import kit
 from gavbias.cells.parameters import CellParameters, limits
+from gavbias.draw import rules
 from gavbias.errors import ParameterError
-from gavbias.units import Micrometre, Ohm, UnitError, parse_quantity
+from gavbias.units import Micrometre, Milliampere, Ohm, UnitError, parse_quantity
 from gavbias.writers.spice import Instance, Subcircuit
 
 
@@ -29,10 +30,11 @@ class NpnArray(CellParameters):
     fingers:        int        = field(metadata=limits(1, ROW_FINGERS_MAX))        # of each device
     emitters:       int        = field(metadata=limits(1, kit.NPN_EMITTERS_MAX))   # Nx of each npn13G2
     ballast:        Ohm                                                             # per finger
-    ballast_strips: int        = field(metadata=limits(1, 4))                      # rppd strips in parallel
+    ballast_strips: int        = field(metadata=limits(1, 8))                      # rppd strips in parallel
     ballast_width:  Micrometre = field(metadata=limits(kit.RPPD_MIN_WIDTH_UM, 50.0))
     ring_width:     Micrometre = field(metadata=limits(0.3, 5.0))
     ring_space:     Micrometre = field(metadata=limits(0.6, 10.0))
+    finger_current: Milliampere = field(metadata=limits(0.001, 2.0))              # largest DC of a finger
 
     def validate(self, table: Mapping[str, CellParameters]) -> None:
         if self.devices * self.fingers > ROW_FINGERS_MAX:
@@ -42,23 +44,26 @@ class NpnArray(CellParameters):
             raise ParameterError(self.name, "fingers", self.fingers,
                                  "an even number, so that both devices share one centroid")
 
-        low, high = ballast_range(self.ballast_width, self.ballast_strips)
+        low, high = ballast_range(self.ballast_width, self.ballast_strips, self.emitters)
         if not low - 1e-9 <= self.ballast <= high + 1e-9:
             raise ParameterError(self.name, "ballast", f"{self.ballast:g} ohm",
-                                 ballast_allowed(self.ballast_width, self.ballast_strips))
+                                 ballast_allowed(self.ballast_width, self.ballast_strips, self.emitters))
 
     @classmethod
     def derived_range(cls, field: str, table: Mapping[str, object]) -> str | None:
         if field != "ballast":
             return None
-        strips = table.get("ballast_strips")
+        strips   = table.get("ballast_strips")
+        emitters = table.get("emitters")
         try:
             width = parse_quantity(table.get("ballast_width"), Micrometre)
         except UnitError:
             width = None
-        if width is None or isinstance(strips, bool) or not isinstance(strips, int) or strips < 1:
-            return "a value in ohm, with limits set by ballast_width and ballast_strips"
-        return ballast_allowed(width, strips)
+        counts = (strips, emitters)
+        if width is None or any(isinstance(n, bool) or not isinstance(n, int) or n < 1 for n in counts):
+            return "a value in ohm, with limits set by ballast_width, ballast_strips and emitters"
+        assert isinstance(strips, int) and isinstance(emitters, int)
+        return ballast_allowed(width, strips, emitters)
 
     def strip_resistance(self) -> float:
         return self.ballast * self.ballast_strips
@@ -73,17 +78,22 @@ class NpnArray(CellParameters):
         return [0, 1, 1, 0] * (self.fingers // 2)
 
 
-def ballast_range(width_um: float, strips: int) -> tuple[float, float]:
-    """Per finger, from the shortest drawable strip up to the lower of the two ceilings."""
+def ballast_range(width_um: float, strips: int, emitters: int) -> tuple[float, float]:
+    """Per finger, from the shortest drawable strip up to the lowest of three
+    ceilings, the last being the longest strip whose turned outline still
+    fits under the finger beside the others."""
+    fits = rules.turned_length_max(rules.npn_bbox(emitters).width, strips) / 1000.0
     low  = kit.rppd_resistance(width_um, kit.RPPD_MIN_LENGTH_UM)
-    high = min(BALLAST_MAX_OHM, kit.rppd_resistance(width_um, BALLAST_MAX_LENGTH_UM))
+    high = min(BALLAST_MAX_OHM, kit.rppd_resistance(width_um, min(BALLAST_MAX_LENGTH_UM, fits)))
     return low / strips, high / strips
 
 
-def ballast_allowed(width_um: float, strips: int) -> str:
-    low, high = ballast_range(width_um, strips)
+def ballast_allowed(width_um: float, strips: int, emitters: int) -> str:
+    low, high = ballast_range(width_um, strips, emitters)
     count = "one strip" if strips == 1 else f"{strips} strips"
-    return f"{low:.4g} ohm to {high:.4g} ohm with {count} of {width_um:g} um"
+    if high < low:
+        return f"no value, {count} of {width_um:g} um do not fit under a finger of Nx {emitters}"
+    return f"{low:.4g} ohm to {high:.4g} ohm with {count} of {width_um:g} um under Nx {emitters}"
 
 
 # ----------------------------------------------------------------------------

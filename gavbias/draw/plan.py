@@ -54,6 +54,10 @@ class Rect:
     def moved(self, dx: int, dy: int) -> Rect:
         return Rect(self.left + dx, self.bottom + dy, self.right + dx, self.top + dy)
 
+    def turned(self) -> Rect:
+        """The rectangle turned a quarter counter-clockwise about the origin."""
+        return Rect(-self.top, self.left, -self.bottom, self.right)
+
     def grown(self, by: int) -> Rect:
         return Rect(self.left - by, self.bottom - by, self.right + by, self.top + by)
 
@@ -93,13 +97,15 @@ class Shape:
 
 @dataclass(frozen=True)
 class Device:
-    """A kit PCell placed without rotation, with the box it must draw."""
+    """A kit PCell placed upright or turned a quarter counter-clockwise,
+    with the box it must draw."""
 
     pcell:  str
     params: Dict[str, ParamValue]
     x:      int
     y:      int
     bbox:   Rect
+    turned: bool = False
 
 
 @dataclass(frozen=True)
@@ -138,7 +144,8 @@ class Plan:
         return Plan(
             self.cell,
             [Shape(s.layer, s.rect.moved(dx, dy)) for s in self.shapes],
-            [Device(d.pcell, dict(d.params), d.x + dx, d.y + dy, d.bbox.moved(dx, dy)) for d in self.devices],
+            [Device(d.pcell, dict(d.params), d.x + dx, d.y + dy, d.bbox.moved(dx, dy), d.turned)
+             for d in self.devices],
             [Pin(p.name, p.layer, p.rect.moved(dx, dy)) for p in self.pins],
             [Child(c.cell, c.x + dx, c.y + dy, c.bbox.moved(dx, dy)) for c in self.children],
         )
@@ -157,7 +164,7 @@ class Plan:
             "cell":    self.cell,
             "shapes":  [[s.layer] + s.rect.as_list() for s in self.shapes],
             "devices": [{"pcell": d.pcell, "params": d.params, "x": d.x, "y": d.y,
-                         "bbox": d.bbox.as_list()} for d in self.devices],
+                         "bbox": d.bbox.as_list(), "turned": d.turned} for d in self.devices],
             "pins":    [[p.name, p.layer] + p.rect.as_list() for p in self.pins],
             "children": [{"cell": c.cell, "x": c.x, "y": c.y, "bbox": c.bbox.as_list()} for c in self.children],
         }, indent=1, sort_keys=True)
@@ -168,7 +175,7 @@ class Plan:
         return Plan(
             data["cell"],
             [Shape(row[0], Rect(*row[1:5])) for row in data["shapes"]],
-            [Device(d["pcell"], d["params"], d["x"], d["y"], Rect(*d["bbox"])) for d in data["devices"]],
+            [Device(d["pcell"], d["params"], d["x"], d["y"], Rect(*d["bbox"]), d["turned"]) for d in data["devices"]],
             [Pin(row[0], row[1], Rect(*row[2:6])) for row in data["pins"]],
             [Child(c["cell"], c["x"], c["y"], Rect(*c["bbox"])) for c in data["children"]],
         )

@@ -4,7 +4,7 @@
 
 from __future__ import annotations
 
-from gavbias.draw.plan import Rect
+from gavbias.draw.plan import GRID, Rect
 
 # ----------------------------------------------------------------------------
 # Rule values from the SG13G2 layout rules
@@ -18,6 +18,9 @@ VIA1_SIZE         = 190
 VIA1_SPACE        = 220
 VIA2_SIZE         = 190
 VIA2_SPACE        = 220
+VIA3_SIZE         = 190
+VIA3_SPACE        = 220
+VIA_ARRAY_SPACE   = 290      # one way, in arrays of more than 3 rows and 3 columns
 METAL_OVER_VIA    = 50
 NWELL_OVER_NTAP   = 310
 METAL2_MIN_WIDTH  = 200
@@ -36,6 +39,7 @@ BUS_WIDTH         = 2000
 # ----------------------------------------------------------------------------
 
 NPN_EMITTER_PITCH = 1850
+NPN_EMITTER_CUTS  = 8        # Via1 cuts that the PCell draws on each emitter
 
 
 def npn_span(emitters: int) -> int:
@@ -54,6 +58,13 @@ def npn_collector(emitters: int) -> Rect:
 
 def npn_base(emitters: int) -> Rect:
     return Rect(-975, -1260, 975 + npn_span(emitters), -1020)
+
+
+def npn_emitter_gaps(emitters: int) -> list[tuple[int, int]]:
+    """Spans between the PCell's emitter pads, margins included, whose cuts
+    keep more than the via array's reach, 311 nm, from the PCell's own."""
+    return [(300 + 320 - METAL_OVER_VIA + k * NPN_EMITTER_PITCH,
+             1550 - 320 + METAL_OVER_VIA + k * NPN_EMITTER_PITCH) for k in range(emitters - 1)]
 
 
 def npn_emitter(emitters: int) -> Rect:
@@ -76,3 +87,28 @@ def rppd_lower_terminal(width: int, length: int) -> Rect:
 
 def rppd_upper_terminal(width: int, length: int) -> Rect:
     return Rect(20, length + 130, width - 20, length + 430)
+
+
+# Turned a quarter counter-clockwise, the body runs along x, the upper
+# terminal lies on the left and the lower one on the right.
+
+def turned_length_max(pitch: int, strips: int) -> int:
+    """Longest body of strips turned side by side in pitch, each outline
+    DEVICE_SPACE from the next one's and from the next finger's."""
+    length = pitch // strips - rppd_bbox(0, 0).height - DEVICE_SPACE
+    return length - length % GRID
+
+
+def rppd_size(bbox: Rect, turned: bool) -> tuple[int, int]:
+    """Width and length of the rppd that draws bbox."""
+    if turned:
+        return bbox.height - 400, bbox.width - 1220
+    return bbox.width - 400, bbox.height - 1220
+
+
+def rppd_terminals(width: int, length: int, turned: bool) -> tuple[Rect, Rect]:
+    """Upper and lower terminal, upright or turned."""
+    upper, lower = rppd_upper_terminal(width, length), rppd_lower_terminal(width, length)
+    if turned:
+        return upper.turned(), lower.turned()
+    return upper, lower

@@ -32,11 +32,13 @@ def draw(plan_path: str, gds_path: str, abstract_path: str, built: str) -> None:
         pcell = layout.create_cell(device.pcell, "SG13_dev", dict(device.params))
         if pcell is None:
             raise RuntimeError(f"PCell {device.pcell} not found, is KLAYOUT_PATH set to the kit?")
-        drawn = pcell.bbox().moved(device.x, device.y)
+        quarters  = 1 if device.turned else 0
+        placement = pya.Trans(quarters, False, device.x, device.y)
+        drawn = pcell.bbox().transformed(placement)
         wanted = pya.Box(*device.bbox.as_list())
         if drawn != wanted:
             raise RuntimeError(f"{device.pcell} {device.params} drew {drawn}, the plan expects {wanted}")
-        top.insert(pya.CellInstArray(pcell.cell_index(), pya.Trans(device.x, device.y)))
+        top.insert(pya.CellInstArray(pcell.cell_index(), placement))
 
     # cells built before this one
     for child in plan.children:

@@ -8,7 +8,14 @@ from typing import List
 
 from gavbias.draw.plan import Plan, Rect
 from gavbias.draw.rules import (ACTIV_OVER_CONT, CONT_SIZE, CONT_SPACE, METAL_OVER_VIA,
-                                PSD_OVER_ACTIV, VIA1_SIZE, VIA1_SPACE, VIA2_SIZE, VIA2_SPACE)
+                                PSD_OVER_ACTIV, VIA1_SIZE, VIA1_SPACE, VIA2_SIZE, VIA2_SPACE,
+                                VIA3_SIZE, VIA3_SPACE, VIA_ARRAY_SPACE)
+
+VIA_CUTS = {
+    "Via1": (VIA1_SIZE, VIA1_SPACE),
+    "Via2": (VIA2_SIZE, VIA2_SPACE),
+    "Via3": (VIA3_SIZE, VIA3_SPACE),
+}
 
 
 # ----------------------------------------------------------------------------
@@ -52,6 +59,31 @@ def via_column(plan: Plan, layer: str, size: int, space: int, pad: Rect) -> None
     centre = (pad.left + pad.right) // 2
     for cut in cut_column(pad.bottom + METAL_OVER_VIA, pad.top - METAL_OVER_VIA, centre, size, space):
         plan.add(layer, cut)
+
+
+def via_array(plan: Plan, layer: str, area: Rect) -> int:
+    """Rows of cuts filling area, margins kept; returns the number of cuts.
+    More than three rows stand at the wider array space between rows."""
+    size, space = VIA_CUTS[layer]
+    bottom = area.bottom + METAL_OVER_VIA
+    top    = area.top - METAL_OVER_VIA
+    gap    = space
+    rows   = (top - bottom + gap) // (size + gap)
+    if rows > 3:
+        gap  = VIA_ARRAY_SPACE
+        rows = (top - bottom + gap) // (size + gap)
+    if rows < 1:
+        raise ValueError(f"no room for a {layer} row between {area.bottom} and {area.top}")
+
+    used  = rows * size + (rows - 1) * gap
+    start = bottom + (top - bottom - used) // 2
+    cuts  = 0
+    for row in range(rows):
+        centre = start + row * (size + gap) + size // 2
+        for cut in cut_row(area.left + METAL_OVER_VIA, area.right - METAL_OVER_VIA, centre, size, space):
+            plan.add(layer, cut)
+            cuts += 1
+    return cuts
 
 
 def via1_column(plan: Plan, pad: Rect) -> None:

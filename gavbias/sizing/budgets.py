@@ -98,7 +98,7 @@ def headroom(design: Design, corner: Corner) -> Headroom:
     rl     = design.rl * rppd_factor(corner.res, corner.delta)
     finger = driver_point(design, corner, still.current)
     base   = still.current / (finger.beta + 1.0)
-    vbias  = (finger.vbe + (still.current / design.fingers) * (finger.re + design.ballast)
+    vbias  = (finger.vbe + (still.current / design.fingers) * (finger.re + design.emitter_series)
               + base * (design.rfeed * rppd_factor(corner.res, corner.delta) + finger.rb / design.fingers))
     return Headroom(
         vbias          = vbias,
@@ -197,7 +197,7 @@ def plant(design: Design, corner: Corner, current: float) -> float:
     finger = driver_point(design, corner, current)
     n = design.fingers
     gm = current / (finger.nf * finger.vt)
-    degeneration = (finger.re + design.ballast) / n
+    degeneration = (finger.re + design.emitter_series) / n
     base_input = finger.rb / n + finger.beta / gm + (finger.beta + 1.0) * degeneration
     feed = base_input / (base_input + design.rfeed * rppd_factor(corner.res, corner.delta) + design.follower_rout)
     return gm / (1.0 + gm * degeneration) * design.rl * rppd_factor(corner.res, corner.delta) * feed

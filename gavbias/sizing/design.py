@@ -22,6 +22,7 @@ class Design:
     fingers:           int   = 8
     emitters:          int   = 4
     ballast:           float = 2.5       # ohm per finger
+    emitter_wiring:    float = 0.99      # ohm per finger, npn_array_driver extracted with wire resistance
     cin:               float = 6e-12     # F
     cout:              float = 10e-12    # F
     termination:       float = 50.0      # ohm
@@ -62,6 +63,11 @@ class Design:
     @property
     def divider_ratio(self) -> float:
         return self.divider_lower / (self.divider_upper + self.divider_lower)
+
+    @property
+    def emitter_series(self) -> float:
+        """Ballast and its drawn wiring, ohm per finger."""
+        return self.ballast + self.emitter_wiring
 
     @property
     def rb(self) -> float:

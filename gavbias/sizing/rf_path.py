@@ -53,7 +53,7 @@ def rf_network(design: Design, corner: Corner, current: float, hertz: float) -> 
     net.transconductance("ci", "ei", "bi", "ei", p.gm * n)
     net.resistor("ci", "ei", 1.0 / (p.go * n))
     net.resistor("ei", "e", p.re / n)
-    net.resistor("e", "", design.ballast / n)
+    net.resistor("e", "", design.emitter_series / n)
     net.resistor("ci", "c", p.rc / n)
     net.capacitor("c", "sub", p.cjcp * n, omega)
     net.resistor("sub", "", p.rsub / n)

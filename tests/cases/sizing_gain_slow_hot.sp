@@ -1,6 +1,6 @@
 * sizing_gain_slow_hot  driver gain at 2.4 GHz, kit npn13G2, hand model's RF path at slow_hot
 *
-* The test adds .param iq after this line. Every element but the npn13G2
+* The test adds .param iq and re_finger after this line. Every element but the npn13G2
 * instances is an ideal stand-in, with the kit corner factors applied by hand.
 
 .lib cornerHBT.lib hbt_wcs
@@ -12,10 +12,10 @@
 .param vcc_v = 1.08
 .param vc_target = {vcc_v - iq*165*res}
 
-* one finger: kit npn13G2 Nx=4, hand-model stand-in ballast of 2.5 ohm
+* one finger: kit npn13G2 Nx=4, hand-model stand-in for the ballast and its wiring
 .subckt gav_sizing_finger c b vss
 XQ   c b e vss npn13G2 Nx=4
-RE   e vss 2.5
+RE   e vss {re_finger}
 .ends
 
 * eight fingers in parallel, each its own instance

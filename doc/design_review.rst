@@ -21,7 +21,7 @@ Where a row quotes a hand figure, it comes from ``make sizing`` (``python3 -m ga
    * - DR1
      - The gain budget left out the HBT's own emitter resistance (7.13 ohm per Nx 4 device, 1.27 times at hbt_wcs), nf of 1.018, the base resistance, Cmu and the divider of CIN against the base. With them the first plan fell from 4.58 dB to between 2.9 and 3.6 dB at slow_hot.
      - Blocks gain_2g4
-     - IQ is fully PTAT, and the driver has 8 fingers of Nx 4 with a 2.5 ohm ballast per finger, CIN of 6 pF, COUT of 10 pF and RL of 165 ohm (CR2). The hand model, built from the VBIC values at each corner, gives 4.42 dB at slow_hot, 0.42 dB above the specification's limit and 0.12 dB above the 4.3 dB that the plan asks of the hand sizing.
+     - IQ is fully PTAT, and the driver has 8 fingers of Nx 4 with a 2.5 ohm ballast per finger, CIN of 6 pF, COUT of 10 pF and RL of 165 ohm (CR2). The hand model, built from the VBIC values at each corner and the drawn emitter wiring of 0.99 ohm a finger (EX1), gives 4.37 dB at slow_hot, 0.37 dB above the specification's limit and 0.07 dB above the 4.3 dB that the plan asks of the hand sizing.
      - test_dr1_gain_at_slow_hot_reaches_4_3_db, and tests/test_sizing_against_ngspice.py, which compares the hand gain at slow_hot with the kit's npn13G2 in ngspice. gain_2g4 after extraction waits for the ac bench, which is not written yet.
    * - DR2
      - With A = 0.78, shorting Rb moved the onset only 2.2 dB, to -20.3 dBm at -40 C, inside the window.
@@ -51,7 +51,7 @@ Where a row quotes a hand figure, it comes from ``make sizing`` (``python3 -m ga
    * - DR7
      - The loop gain rose 2.2 times from quiescent to 4 IQ, and with poles at 40 and 44 MHz the phase margin fell to about 34 degrees at full drive.
      - Degrades settle
-     - Non-dominant poles at 60 MHz or above and the follower sized for 45 degrees at the highest loop gain (RV2). The hand model sets the follower's unity gain to 0.641 MHz at the set point for 45 degrees at fast_cold and -9 dBm. The other corners then keep 47.6 to 64.3 degrees at their highest loop gain, and the crossover at slow_hot and -30 dBm is 3.60 MHz.
+     - Non-dominant poles at 60 MHz or above and the follower sized for 45 degrees at the highest loop gain (RV2). The hand model sets the follower's unity gain to 0.651 MHz at the set point for 45 degrees at fast_cold and -9 dBm. The other corners then keep 47.4 to 64.1 degrees at their highest loop gain, and the crossover at slow_hot and -30 dBm is 3.64 MHz.
      - loop_overshoot and settle_all in the step bench, which is not written yet.
    * - DR8
      - With all currents zero the delta-Vbe core, the follower and the loop stay at rest, and a bench that starts from an operating point hides it.
@@ -308,3 +308,23 @@ The table lists the findings CR1 to CR5.
      - Misstates a stretch row
      - bias_current is VDD current plus VCC current less the driver's collector current.
      - bias_current in the sweep bench against a hand sum of the branches at typ. The sweep bench is not written yet.
+
+8. Findings of the extraction check
+===================================
+
+The drawn primitives were extracted once with wire resistance, outside the project, and measured with the primitives' own bench and the loop spike's ac run. The finding EX1 is listed below with the repair and the test and run that hold it now. Its figures come from ``signoff run signoff/primitives.toml`` and from the datasheet "gavbias primitive library", section 7.1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix (or the reason for none)
+     - Test or run
+   * - EX1
+     - Each 40 um by 0.5 um ballast strip was reached by a 1.5 um Metal2 column at one place on each terminal. With wire resistance npn_re_eff of npn_array_driver was 2.689 ohm at typ and 3.229 ohm at slow_hot, against 1.151 and 1.686 ohm without it and the specification's 2.5 ohm. The loop spike's ac run lost 0.56 dB of gain_2g4 at slow_hot with that driver. The primitives' signoff run extracted capacitance alone, so it passed.
+     - Breaks npn_re_eff and gain_2g4 after extraction
+     - The ballast of each finger is four strips of 20 um, turned side by side under the finger. Every terminal has a strap of Metal2 and Metal3 along its whole length with Via1 along it, the emitter drops onto a comb of the finger's straps, and the E straps rise to a Metal4 plate through Via2 and Via3 along their length. The wiring is sized for 1 mA a finger. signoff/primitives.toml extracts every cell with parasitics "rc". npn_re_eff is now 1.275 ohm at typ and 1.811 ohm at slow_hot, and wire resistance adds 0.12 ohm to the array. The hand sizing takes that as 0.99 ohm a finger, which brings its gain at slow_hot from 4.42 to 4.37 dB.
+     - npn_re_eff at five corners with wire resistance in ``signoff run signoff/primitives.toml``. tests/test_npn_straps.py checks the straps on the drawn plan, with a strap one via pitch short and a missing strap that must fail. tests/test_npn_extracted.py compares the extracted npn_re_eff at typ with a hand calculation and the sizing's wiring with a fresh extraction. gain_2g4 on the extracted core waits for the ac bench, which is not written yet.

@@ -7,15 +7,15 @@ gavbias primitive library
 
 The primitives are the only building blocks of gavbias_core. Each is a cell module of the generator with a parameter dataclass, drawn under ``klayout -zz`` from the kit's SG13_dev PCells, and written as its own SPICE, GDS and LEF in build/CELL/. The instances below are built by ``make`` from gavbias/cells/instances.toml.
 
-The table lists the cells built so far, with the sizes that the signoff run ``signoff run signoff/primitives.toml`` reported.
+The table lists the cells built so far, with the sizes that the signoff run ``signoff run signoff/primitives.toml`` reported on the commit that turned the driver's ballast.
 
 ======================  ==========  ========================================================  ===================
 Cell                    Primitive   Contents                                                  Size
 ======================  ==========  ========================================================  ===================
-npn_array_driver        npn_array   8 fingers of Nx 4, 2.5 ohm ballast per finger             101.26 by 36.73 um
-npn_array_detector      npn_array   QDET and QDREF, 4 fingers of Nx 1 each, interleaved       56.86 by 25.69 um
-guard_ring_driver       guard_ring  npn_array_driver inside its guard ring                    108.9 by 44.37 um
-guard_ring_detector     guard_ring  npn_array_detector inside its guard ring                  64.5 by 33.33 um
+npn_array_driver        npn_array   8 fingers of Nx 4, 2.5 ohm ballast per finger             101.26 by 44.45 um
+npn_array_detector      npn_array   QDET and QDREF, 4 fingers of Nx 1 each, interleaved       56.86 by 27.65 um
+guard_ring_driver       guard_ring  npn_array_driver inside its guard ring                    108.9 by 52.09 um
+guard_ring_detector     guard_ring  npn_array_detector inside its guard ring                  64.5 by 35.29 um
 mos_mirror_pmos_k4      mos_mirror  PMOS 1:4, detector load and inverting stage output        31.86 by 12.49 um
 mos_mirror_nmos_pair    mos_mirror  NMOS 1:1, two units a side                                26.62 by 11.8 um
 mos_mirror_pmos_pair    mos_mirror  PMOS 1:1, two units a side                                27.8 by 12.49 um
@@ -33,11 +33,19 @@ rppd_array_termination  rppd_array  input termination, four 200 ohm units in par
 2. npn_array
 ============
 
-The fingers stand in one row. A Metal1 collector bus runs above them and a Metal1 base bus below. Each finger's emitter strip drops on Metal2 to its own rppd ballast. The ballasts lie in stacked columns under groups of fingers, and Metal2 columns from their far ends join the emitter bus at the bottom. A contacted ptap ring closes around the whole array and is its only substrate tie. It is not a guard ring.
+The fingers stand in one row. A Metal1 collector bus runs above them and a Metal1 base bus below. Under each finger its own ballast strips stand side by side, turned a quarter so that their terminals run down the strip, and centred on the finger's emitter. A contacted ptap ring closes around the whole array and is its only substrate tie. It is not a guard ring.
 
-The ballast is given as a resistance per finger, a number of rppd strips in parallel and their width. The generator sets the strip length from the kit PCell's own law, 260 ohm per square plus 35 ohm um at each end, and refuses a length under the kit's 0.5 um. A 40 um strip is at least 5 ohm long, so the driver's 2.5 ohm per finger is drawn as two such strips in parallel. The two strips of a finger lie one above the other in the stack, and each has its own Metal2 column from the emitter.
+The ballast is given as a resistance per finger, a number of rppd strips in parallel and their width. The generator sets the strip length from the kit PCell's own law, 260 ohm per square plus 35 ohm um at each end, and refuses a length under the kit's 0.5 um. It also refuses a strip too long for the finger's strips to stand side by side under it, 1.24 um for four strips under Nx 4 and 4.88 um for one under Nx 1. The driver's 2.5 ohm per finger is drawn as four strips of 20 um by 0.5 um, 10 ohm each. The plan's baseline gives it as two 40 um strips (gavbias architecture, section 4.5). Four strips of half the width keep the resistance and the rppd area, and unlike a 40 um strip they fit under one finger.
 
-The array also has a two-device form, in which two transistors share one row with their fingers in the order ABBA, repeated. Both devices then have one centroid, and each needs an even number of fingers. npn_array_detector holds the detector QDET as device A and its twin QDREF as device B, four single-emitter fingers each. The kit's npn13G2 mismatch varies the area of every instance, so four interleaved instances a side halve the spread of IDET over ID0 against a single pair. The second device's collector bus runs on Metal2 and its base bus on Metal3, each between the fingers and the first device's Metal1 bus. Its base stubs reach Metal3 through a via pad beside the emitter column. Both devices share the emitter bus.
+Every ballast terminal lies under a strap of Metal2 and Metal3 along its whole length, with Metal1 under the strap and a row of Via1 cuts along each terminal. The strips of a finger alternate in direction, so that facing terminals share one net and one strap. The driver's finger thus has five straps, E, emitter, E, emitter, E. The emitter's Metal2 drops straight down from the emitter strip to a spine of Metal2 and Metal3 above the strips, and the emitter straps run up into the spine as the teeth of a comb. The E straps stop short of the spine and carry Via2 and Via3 along their whole length up to one Metal4 plate over all the strips, which is the E pin. The outer E straps of neighbouring fingers reach towards each other up to the wire space. On each emitter strip the four emitter pads of the PCell are joined on Metal1, with Via1 cuts in the gaps between them.
+
+Magic's extraction attaches each rppd terminal at one node in the middle of the terminal, so any length of strap between the feed and that middle counts in full. One extraction with wire resistance of a single 40 um rppd with a 0.3 um Metal2 strap, made outside the project's runs, gave 6.1 ohm from a feed at one end of the terminal and 0.6 ohm from a feed at its middle. Each strap is therefore fed along its whole length, or from the spine over half a terminal, and each finger's ballast lies under its own emitter instead of under a group of fingers.
+
+The wiring is sized for the largest DC current of a finger, the parameter finger_current, at the average DC current densities of the kit's technology LEF, 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal4 and 0.4 mA for each Via1 to Via3 cut. The generator refuses a finger current that the collector stub, the emitter drop, a strap, a row of cuts, a collector bus or the plate cannot carry, and widens a collector bus and the plate as the current asks. The driver is sized for 1 mA a finger, because the hand sizing puts it at 6.9 mA at fast_cold and -5 dBm, and its collector bus is therefore 8 um of Metal1. The detector is sized for 50 uA a finger. By the law of gavbias architecture, section 4.3, IDET at fast_cold's ratio of 5.4 is about 8.3 times ID0, or about 8 uA a finger.
+
+Before any file is written, a check on the drawn plan finds, for every ballast terminal, one Metal2 strap that covers its whole length, as many Via1 cuts along the terminal as it holds, and Via2 cuts on the strap. A strap one via pitch short, a missing strap, one missing cut or a strap with no Via2 fails the check.
+
+The array also has a two-device form, in which two transistors share one row with their fingers in the order ABBA, repeated. Both devices then have one centroid, and each needs an even number of fingers. npn_array_detector holds the detector QDET as device A and its twin QDREF as device B, four single-emitter fingers each, with one 4 um strip of 50 ohm under each finger. The kit's npn13G2 mismatch varies the area of every instance, so four interleaved instances a side halve the spread of IDET over ID0 against a single pair. The second device's collector bus runs on Metal2 and its base bus on Metal3, each between the fingers and the first device's Metal1 bus. Its base stubs reach Metal3 through a via pad beside the emitter drop. Both devices share the emitter plate.
 
 The cell has the ports below. The two-device form has the ports C1, B1, C2 and B2 in place of C and B.
 
@@ -50,7 +58,7 @@ C1     Metal1  collectors of device A
 B1     Metal1  bases of device A
 C2     Metal2  collectors of device B
 B2     Metal3  bases of device B
-E      Metal2  far ends of the emitter ballasts
+E      Metal4  plate over the far ends of the emitter ballasts
 VSS    Metal1  ptap ring, substrate of every device
 =====  ======  ================================================
 
@@ -140,43 +148,45 @@ Each bench was also run on an ideal stand-in with a known answer (a 2 ohm emitte
 
 The npn_re_eff row of the specification is measured by benches/npn.sp on the extracted driver array. The collector is held at the corner's supply, the base is swept, and the base voltage is read where the collector current crosses 1.0 and 2.0 mA. The figure is the difference less nf VT ln 2, with nf of 1.018 and VT at the run temperature, over 1 mA.
 
-The table gives the extracted figures of the signoff run ``signoff run signoff/primitives.toml`` with the 2.5 ohm ballast. The specification's limit is 2.5 ohm or less at every corner. The third column holds the figures that the same run gave on the earlier 5 ohm ballast.
+Every cell is extracted with wire resistance (parasitics "rc"). Magic's resistance extraction ran on all sixteen cells, so none is left at "c". The table gives npn_re_eff before and after the ballast was turned and strapped, each with and without wire resistance. The specification's limit is 2.5 ohm or less at every corner.
 
-===============  ============  ===============  ==============  ===============
-Corner           re_eff        re_eff at 5 ohm  Measured fall   Hand estimate
-===============  ============  ===============  ==============  ===============
-typ              1.151 ohm     1.465 ohm        0.314 ohm       0.313 ohm
-slow_hot         1.686 ohm     2.017 ohm        0.331 ohm       0.344 ohm
-fast_cold        0.660 ohm     0.958 ohm        0.298 ohm       0.281 ohm
-slow_cold_low    1.353 ohm     1.692 ohm        0.339 ohm       0.344 ohm
-fast_hot_low     1.165 ohm     1.454 ohm        0.289 ohm       0.281 ohm
-===============  ============  ===============  ==============  ===============
+===============  ==============  ==============  ==============  ==============
+Corner           Before, "c"     Before, "rc"    After, "c"      After, "rc"
+===============  ==============  ==============  ==============  ==============
+typ              1.151 ohm       2.689 ohm       1.151 ohm       1.275 ohm
+slow_hot         1.686 ohm       3.229 ohm       1.686 ohm       1.811 ohm
+fast_cold        0.660 ohm       2.193 ohm       0.660 ohm       0.783 ohm
+slow_cold_low    1.353 ohm       2.889 ohm       1.353 ohm       1.476 ohm
+fast_hot_low     1.165 ohm       2.705 ohm       1.165 ohm       1.290 ohm
+===============  ==============  ==============  ==============  ==============
 
-The eight ballasts act in parallel, so halving each one should lower re_eff by 2.5 ohm over 8, scaled by the corner's rppd sheet resistance of 234, 260 or 286 ohm per square. The measured fall lies within 6 % of that estimate at every corner, so a factor of 2 or a ballast left out of the netlist would show.
+The columns come from these runs. Before the repair, ``signoff run signoff/primitives.toml`` on commit 9ca24c8 gave the "c" figures, and the same run with parasitics set to "rc" gave the others. After it, ``signoff run signoff/primitives.toml`` on the commit that turned the ballast gave the "rc" figures, and ``signoff sim`` of the npn bench with a copy of that configuration set to "c" gave the "c" figures.
 
-A schematic hand run of the 5 ohm array, 8 fingers of Nx 4 with a 40 um by 0.5 um rppd ballast, gave 1.54 ohm at typ, 2.05 ohm at hbt and rppd wcs with 85 C, and 1.08 ohm at bcs with -40 C. Its supply voltage was not recorded. The 5 ohm figures of the bench lie 1.6 % to 11 % below it.
+Wire resistance added 1.54 ohm to the array before the repair and adds 0.123 to 0.125 ohm after it, so slow_hot now keeps 0.69 ohm below the limit. The figures without wire resistance are unchanged, because the drawn ballast is still 2.5 ohm a finger. Times the 8 fingers the added 0.124 ohm at typ is 0.99 ohm a finger, which the hand sizing takes as the drawn emitter wiring (the datasheet "gavbias_core hand sizing", section 2).
 
-The extraction carries no wire resistance, so the extracted figures equal the schematic figures of ``signoff sim signoff/primitives.toml npn --schematic``.
+The extracted figure at typ is compared in tests/test_npn_extracted.py with a hand calculation, re of 7.13 ohm, the 2.5 ohm ballast and the straps over the 8 fingers. The straps by hand come to 0.516 ohm a finger, from the Via1 cuts on the emitter strip, the Metal2 drop to the spine, the comb down to the middle of each terminal, and the cuts of each strap weighted by its share of the finger current. The hand figure is 1.268 ohm against 1.275 ohm extracted, within the test's 10 %. A ballast counted twice, or the ballast and the straps halved, land more than 10 % away, so the test catches either. The straps by hand are about half of the 0.99 ohm that the extraction adds. The extraction attaches each device at single nodes. Joining the emitter pads on Metal1 lowered its figure by about 0.8 ohm a finger in one extraction made outside the project's runs, which suggests that the extraction does not spread the emitter current over the four emitters as the hand calculation does.
+
+The drawn driver array grew from 101.26 by 36.73 um (3719 um2) to 101.26 by 44.45 um (4501 um2). Six of the 7.72 um are the collector bus, widened from 2 um to the 8 um that 8 mA needs on Metal1. The detector pair grew from 1461 um2 to 1572 um2, mostly for the spine.
 
 The detector pair is not characterised by a row of its own. Its matching is judged in the core, by the Monte Carlo rows of gavbias_core.
 
 7.2 Mirror, resistor set and CIN
 --------------------------------
 
-The table gives the figures of the signoff run ``signoff run signoff/primitives.toml`` and of ``signoff sim`` on the same extracted cells. The specification's limits are -3 to 3 % for the mirror, -1 to 1 % for the resistor set, and 5.28 to 6.72 pF for CIN.
+The table gives the figures of the signoff run ``signoff run signoff/primitives.toml`` and of ``signoff sim`` on the same extracted cells, with wire resistance, on the commit that turned the driver's ballast. The specification's limits are -3 to 3 % for the mirror, -1 to 1 % for the resistor set, and 5.28 to 6.72 pF for CIN.
 
 ===============  =================  ============  ===============  ==========  ============
 Corner           mirror_ratio_err   PMOS Vsg      rppd_match_err   RL          cmim_cin
 ===============  =================  ============  ===============  ==========  ============
-typ              -0.0004 %          0.574 V       -0.0003 %        164.14 ohm  6.018 pF
-slow_hot         -0.0002 %          0.609 V       -0.0003 %        181.12 ohm  6.617 pF
-fast_cold        -0.0006 %          0.530 V       -0.0002 %        147.82 ohm  5.418 pF
-slow_cold_low    -0.0002 %          0.627 V       -0.0003 %        178.60 ohm  6.614 pF
-fast_hot_low     -0.0011 %          0.505 V       -0.0002 %        149.69 ohm  5.421 pF
+typ              0.0084 %           0.574 V       -0.097 %         164.91 ohm  6.018 pF
+slow_hot         0.0077 %           0.609 V       -0.088 %         181.94 ohm  6.617 pF
+fast_cold        0.0096 %           0.530 V       -0.108 %         148.51 ohm  5.418 pF
+slow_cold_low    0.0099 %           0.628 V       -0.090 %         179.29 ohm  6.614 pF
+fast_hot_low     0.0070 %           0.505 V       -0.107 %         150.51 ohm  5.421 pF
 ===============  =================  ============  ===============  ==========  ============
 
-With equal drain voltages and equal units, the mirror's ratio is set by the unit count alone, and the bench reads 4 within 0.002 %. The design's own check of the k = 4 mirror at 4.4 uA in and 17.5 uA out, at the drain voltages of the inverting stage, belongs to the core and is not run here.
+With equal drain voltages and equal units, the mirror's ratio is set by the unit count alone, and the bench reads 4 within 0.01 %. The design's own check of the k = 4 mirror at 4.4 uA in and 17.5 uA out, at the drain voltages of the inverting stage, belongs to the core and is not run here.
 
-The resistor set's error is also near zero, because every resistor is built from the same unit. RL by hand is 660.3 ohm over 4, or 165.1 ohm, from 260 ohm per square and 35 ohm um at each end. The bench reads 164.14 ohm at typ, 0.6 % lower, because the kit's model widens the body by 12 nm in all, which the hand law leaves out. The extraction carries no wire resistance. One extraction of the load set with wire resistance, made outside signoff by a script that the project does not keep, added 1.9 ohm to RL and 86 ohm to RREP, and moved RREP over 50 RL by -0.10 %.
+The resistor set's error stays near zero, because every resistor is built from the same unit. RL by hand is 660.3 ohm over 4, or 165.1 ohm, from 260 ohm per square and 35 ohm um at each end. Without wire resistance the bench read 164.14 ohm at typ, 0.6 % lower, because the kit's model widens the body by 12 nm in all, which the hand law leaves out. Wire resistance adds 0.77 ohm to RL at typ and moves RREP over 50 RL from -0.0003 % to -0.097 %.
 
 The CIN array draws 6.000 pF by the model's area and perimeter law. The bench reads 6.018 pF at typ, so the wiring adds about 17 fF. At the cmim corners of 0.9 and 1.1 times the figure is 5.418 to 6.617 pF, which leaves 0.14 pF below and 0.10 pF above the limits.

@@ -20,8 +20,9 @@ The table below lists the parts of the model and what each one leaves out.
 Part              Contents                                                            Left out
 ================  ==================================================================  ============================================
 RF path           nodal analysis at 2.4 GHz of CIN, the bias feed with Cb and the      excess phase, quasi-saturation, self-heating
-                  follower's 1 kohm, 8 driver fingers with ballast, RL, the sense
-                  branch, COUT and the 50 ohm load, with 30 fF and 40 fF of wiring
+                  follower's 1 kohm, 8 driver fingers with ballast and emitter
+                  wiring, RL, the sense branch, COUT and the 50 ohm load, with
+                  30 fF and 40 fF of wiring
 detector          CDET, Rb and RSH against the QDET input at 2.4 GHz, RFIN loaded by   the loop through node A, QDET saturation
                   the termination, the driver and the detector, and each phase of
                   the junction solved with its re, ballast and base source
@@ -33,6 +34,8 @@ loop              follower as an integrator behind 1 kohm, the ladder of Cb, RFE
                   and CIN, RS with CS, and the driver's averaged transconductance
 area              LEF sizes of the drawn primitives and estimates for the rest         the core's own wiring, taken as 30 %
 ================  ==================================================================  ============================================
+
+Each driver finger carries in its emitter the 2.5 ohm ballast and 0.99 ohm of drawn wiring, in the gain, the base voltage and the loop's plant alike. The wiring is the extracted one. npn_array_driver extracted with wire resistance reads 0.124 ohm more npn_re_eff at typ than without it (the datasheet "gavbias primitive library", section 7.1), and 8 fingers in parallel make that 0.99 ohm a finger. tests/test_npn_extracted.py extracts the array both ways and holds the sizing's figure within 5 % of it, so a change of the drawing that moves the wiring fails there until the figure follows. The extraction takes the metal at its typical sheet resistance at every corner, and the hand model holds both the wiring and the ballast at their typical values at every corner. With the wiring the gain at slow_hot falls from 4.42 to 4.37 dB. The array as drawn before its ballast was strapped added 12.3 ohm a finger, and the hand model run with that figure in place of 0.99 ohm gives 3.85 dB.
 
 The follower's unity gain is taken to scale with temperature and the cmim corner, so that fast_cold is 1.49 times slow_hot, as in gavbias design review, RV2. The divider poles and node A are not in the loop's phase, because the dividers are compensated flat to 60 MHz and node A lies outside the loop.
 
@@ -47,11 +50,11 @@ Figure                           typ     slow_hot  fast_cold  slow_cold_low  fas
 IQ of the reference, mA          1.460   1.566     1.272      1.041          1.914
 iq_quiescent, mA                 1.469   1.574     1.285      1.053          1.922
 iq_quiescent with errors, mA     1.432   1.535     1.251      1.025          1.969
-gain_2g4, dB                     5.24    4.42      6.13       4.74           5.77
+gain_2g4, dB                     5.18    4.37      6.07       4.70           5.71
 A, RFIN to QDET                  0.587   0.585     0.587      0.584          0.588
 onset, dBm                       -17.87  -16.72    -19.53     -20.27         -15.96
 ratio_m5dbm                      3.713   2.701     5.399      4.121          2.703
-VBIAS at quiescent, V            0.770   0.721     0.829      0.837          0.709
+VBIAS at quiescent, V            0.770   0.722     0.829      0.837          0.709
 bias_current at -30 dBm, uA      159.7   168.0     149.3      138.8          181.9
 ===============================  ======  ========  =========  =============  ============
 
@@ -65,7 +68,7 @@ The table below gives the margins that decide the design on paper.
 =====================================  ==================  ==========================================
 Figure                                 Value               Margin
 =====================================  ==================  ==========================================
-gain_2g4 at slow_hot                   4.42 dB             0.42 dB above the limit, 0.12 dB above 4.3 dB
+gain_2g4 at slow_hot                   4.37 dB             0.37 dB above the limit, 0.07 dB above 4.3 dB
 iq_quiescent at slow_cold_low, low     1.0253 mA           2.53 % above the limit
 iq_quiescent at fast_hot_low, high     1.9689 mA           1.56 % below the limit
 ratio_m5dbm at slow_hot                2.701               8.0 % above the limit
@@ -83,11 +86,11 @@ RL and the floor trade the gain against the ratio. The table below gives the han
 ================  ===============  ================  ==================
 RL, floor         Gain, slow_hot   Ratio, slow_hot   Ratio, fast_hot_low
 ================  ===============  ================  ==================
-165 ohm, 0.30 V   4.42 dB          2.701             2.703
-180 ohm, 0.30 V   4.57 dB          2.476             2.478
-195 ohm, 0.30 V   4.70 dB          2.285             2.287
-165 ohm, 0.25 V   4.42 dB          2.874             2.876
-180 ohm, 0.25 V   4.57 dB          2.634             2.636
+165 ohm, 0.30 V   4.37 dB          2.701             2.703
+180 ohm, 0.30 V   4.52 dB          2.476             2.478
+195 ohm, 0.30 V   4.65 dB          2.285             2.287
+165 ohm, 0.25 V   4.37 dB          2.874             2.876
+180 ohm, 0.25 V   4.52 dB          2.634             2.636
 ================  ===============  ================  ==================
 
 RL of 180 ohm fails the ratio with the 0.3 V floor, and a 0.25 V floor slowed the step to -5 dBm to 100 to 143 ns in the loop spike. The sizing therefore keeps RL of 165 ohm with the 0.3 V floor.
@@ -95,7 +98,7 @@ RL of 180 ohm fails the ratio with the 0.3 V floor, and a 0.25 V floor slowed th
 6. Bias loop
 ============
 
-The follower's unity gain is set for 45 degrees at the highest unclipped loop gain of fast_cold, which lies at -9 dBm. That gives 0.641 MHz from the set point, or 1.60 MHz at the input pair's gates behind the 0.4 dividers. The plan does not say where the follower spike's 0.9 MHz was taken. Taken at the gates it would leave 59.3 degrees at fast_cold, and taken at the set point only 36.1 degrees. The follower must therefore be measured from the set point when it is built.
+The follower's unity gain is set for 45 degrees at the highest unclipped loop gain of fast_cold, which lies at -9 dBm. That gives 0.651 MHz from the set point, or 1.63 MHz at the input pair's gates behind the 0.4 dividers. The plan does not say where the follower spike's 0.9 MHz was taken. Taken at the gates it would leave 59.7 degrees at fast_cold, and taken at the set point only 36.5 degrees. The follower must therefore be measured from the set point when it is built.
 
 The table below gives the loop at each corner with that follower.
 
@@ -104,10 +107,10 @@ Figure                               typ    slow_hot  fast_cold  slow_cold_low  
 ===================================  =====  ========  =========  =============  ============
 ladder poles, MHz                    15.3   13.5      17.4       13.6           17.3
 RS with CS, MHz                      98     80        123        82             120
-crossover at -30 dBm, MHz            4.79   3.60      6.36       4.87           5.03
-phase margin at -30 dBm, degrees     68.8   71.6      65.9       65.7           70.6
-crossover at the highest gain, MHz   7.88   5.13      13.00      9.11           7.76
-phase margin there, degrees          56.5   64.3      45.0       47.6           60.9
+crossover at -30 dBm, MHz            4.84   3.64      6.42       4.92           5.08
+phase margin at -30 dBm, degrees     68.6   71.4      65.7       65.5           70.4
+crossover at the highest gain, MHz   7.92   5.18      13.00      9.15           7.80
+phase margin there, degrees          56.4   64.1      45.0       47.4           60.7
 ===================================  =====  ========  =========  =============  ============
 
 The crossover spreads 3.6 times from slow_hot at -30 dBm to fast_cold at -9 dBm.
@@ -115,9 +118,9 @@ The crossover spreads 3.6 times from slow_hot at -30 dBm to fast_cold at -9 dBm.
 7. Bias current and area
 ========================
 
-The bias current at -30 dBm is 138.8 to 181.9 uA, the most at fast_hot_low, against the stretch target of 200 uA. At -5 dBm it rises to 388 to 641 uA, because IREF and k IDET follow the law and the boost adds 40 uA to the follower. These figures take the driver's base current unsaturated. The loop spike saw 46 to 76 uA of base current in saturation at -5 dBm, which they leave out.
+The bias current at -30 dBm is 138.8 to 181.9 uA, the most at fast_hot_low, against the stretch target of 200 uA. At -5 dBm it rises to 388 to 643 uA, because IREF and k IDET follow the law and the boost adds 40 uA to the follower. These figures take the driver's base current unsaturated. The loop spike saw 46 to 76 uA of base current in saturation at -5 dBm, which they leave out.
 
-The drawn primitives, placed as the core needs them, take 27727 um2, and the parts not drawn yet are estimated at 8302 um2. With 30 % for wiring and spacing the core comes to about 46800 um2, over the stretch target of 40000 um2. The rppd arrays and COUT are larger than the plan's estimate.
+The drawn primitives, placed as the core needs them, take 28694 um2, and the parts not drawn yet are estimated at 8429 um2. With 30 % for wiring and spacing the core comes to about 48300 um2, over the stretch target of 40000 um2. The rppd arrays and COUT are larger than the plan's estimate, and the driver array grew by 782 um2 when its ballast was strapped and its collector bus widened for 8 mA (the datasheet "gavbias primitive library", section 7.1).
 
 8. Checks
 =========
@@ -127,10 +130,10 @@ Three hand figures are compared, each at one point, with ngspice on the kit's np
 =================================  ===========  ===========  ==========
 Figure                             Hand         ngspice      Tolerance
 =================================  ===========  ===========  ==========
-gain at slow_hot, 1.566 mA         4.380 dB     4.404 dB     0.1 dB
-bandwidth at slow_hot              32.5 GHz     33.6 GHz     10 %
+gain at slow_hot, 1.566 mA         4.334 dB     4.358 dB     0.1 dB
+bandwidth at slow_hot              32.6 GHz     33.7 GHz     10 %
 QDET rectified at typ, 80 mV       4.769        4.751        1 %
-VBIAS at slow_cold_low, 1.053 mA   0.8368 V     0.8363 V     1.5 mV
+VBIAS at slow_cold_low, 1.053 mA   0.8369 V     0.8364 V     1.5 mV
 =================================  ===========  ===========  ==========
 
 The tests also compare the other printed figures with hand calculations at one point each. They cover the Bessel function against I0(1) = 1.2661, one onset, A against its resistive divider, the ratio on the floor, the law at -10 dBm against the bare Bessel law, the quiescent error sum, the ladder and sense poles, the crossover of a bare integrator, the bias current at typ against the sum of its branches, the PTAT law at slow_cold_low and the area of made-up views. The kit values of the model are read back from the kit's model cards.

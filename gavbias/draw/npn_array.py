@@ -14,11 +14,12 @@ from gavbias.draw.plan import nm, Device, Pin, Plan, Rect
 from gavbias.draw.wiring import tie_ring, via1_row, via2_row, via_array
 from gavbias.errors import ParameterError
 
-BUS_GAP        = 600      # from a device outline to a bus, and between buses
-VIA_PAD_WIDTH  = rules.VIA1_SIZE + 2 * rules.METAL_OVER_VIA
-VIA_INSET      = 300      # from a bus edge to the via cut centre
-SPINE_HEIGHT   = 1500
-TERMINAL_CLEARANCE = 170  # from a terminal to the strap's other Via1, margin included
+BUS_GAP            = 600      # from a device outline to a bus, and between buses
+VIA_PAD_WIDTH      = rules.VIA1_SIZE + 2 * rules.METAL_OVER_VIA
+VIA_INSET          = 300      # from a bus edge to the via cut centre
+SPINE_HEIGHT       = 1500
+SPINE_CLEARANCE    = 400      # from the spine to a strap's Via2, past the via array's reach
+TERMINAL_CLEARANCE = 170      # from a terminal to the strap's other Via1, margin included
 
 # The first device's buses are the outer Metal1 ones. The second device's lie
 # between them and the fingers, on the metals below.
@@ -134,18 +135,18 @@ def plan(cell: NpnArray) -> Plan:
         layout.add("Metal2", strap.rect)
         layout.add("Metal3", strap.rect)
         require_cuts(cell, "ballast terminal", strap_via1(layout, strap), share, "Via1")
-        below_spine = Rect(strap.rect.left, strap.rect.bottom, strap.rect.right, min(strap.rect.top, spine_bottom))
+        below_spine = Rect(strap.rect.left, strap.rect.bottom, strap.rect.right,
+                           min(strap.rect.top, spine_bottom - SPINE_CLEARANCE))
         cuts = via_array(layout, "Via2", below_spine)
         if not strap.emitter:
             require_cuts(cell, "E strap", cuts, share, "Via2")
             require_cuts(cell, "E strap", via_array(layout, "Via3", strap.rect), share, "Via3")
 
     # the plate grows downwards where short strips leave it too narrow for the array
-    rises = [strap.rect for strap in straps if not strap.emitter]
-    top   = max(rise.top for rise in rises)
-    plate = Rect(min(rise.left for rise in rises), min([rise.bottom for rise in rises]
-                                                       + [top - bus_width(finger * count, PLATE_METAL, 0)]),
-                 max(rise.right for rise in rises), top)
+    rises        = [strap.rect for strap in straps if not strap.emitter]
+    plate_top    = max(rise.top for rise in rises)
+    plate_bottom = min(min(rise.bottom for rise in rises), plate_top - bus_width(finger * count, PLATE_METAL, 0))
+    plate = Rect(min(rise.left for rise in rises), plate_bottom, max(rise.right for rise in rises), plate_top)
     require_width(cell, "emitter plate", plate.height, count, PLATE_METAL)
     layout.add(PLATE_METAL, plate)
 

@@ -59,10 +59,9 @@ class NpnArray(CellParameters):
             width = parse_quantity(table.get("ballast_width"), Micrometre)
         except UnitError:
             width = None
-        counts = (strips, emitters)
-        if width is None or any(isinstance(n, bool) or not isinstance(n, int) or n < 1 for n in counts):
+        if (width is None or not isinstance(strips, int) or not isinstance(emitters, int)
+                or isinstance(strips, bool) or isinstance(emitters, bool) or strips < 1 or emitters < 1):
             return "a value in ohm, with limits set by ballast_width, ballast_strips and emitters"
-        assert isinstance(strips, int) and isinstance(emitters, int)
         return ballast_allowed(width, strips, emitters)
 
     def strip_resistance(self) -> float:

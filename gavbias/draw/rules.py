@@ -89,9 +89,6 @@ def rppd_upper_terminal(width: int, length: int) -> Rect:
     return Rect(20, length + 130, width - 20, length + 430)
 
 
-# Turned a quarter counter-clockwise, the body runs along x, the upper
-# terminal lies on the left and the lower one on the right.
-
 def turned_length_max(pitch: int, strips: int) -> int:
     """Longest body of strips turned side by side in pitch, each outline
     DEVICE_SPACE from the next one's and from the next finger's."""
@@ -105,6 +102,9 @@ def rppd_size(bbox: Rect, turned: bool) -> tuple[int, int]:
         return bbox.height - 400, bbox.width - 1220
     return bbox.width - 400, bbox.height - 1220
 
+
+# Turned a quarter counter-clockwise, the body runs along x, the upper
+# terminal lies on the left and the lower one on the right.
 
 def rppd_terminals(width: int, length: int, turned: bool) -> tuple[Rect, Rect]:
     """Upper and lower terminal, upright or turned."""

@@ -64,16 +64,12 @@ METAL_MA_PER_UM = {
     "Metal2":    2.0,
     "Metal3":    2.0,
     "Metal4":    2.0,
-    "Metal5":    2.0,
-    "TopMetal1": 15.0,
 }
 
 VIA_MA_PER_CUT = {
     "Via1":    0.4,
     "Via2":    0.4,
     "Via3":    0.4,
-    "Via4":    0.4,
-    "TopVia1": 1.4,
 }
 
 

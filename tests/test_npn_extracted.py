@@ -103,13 +103,11 @@ def straps_by_hand(cell: NpnArray, plan: Plan) -> float:
     strips = sorted((d for d in plan.devices if d.pcell == "rppd" and emitter.left - 3000 < d.bbox.centre[0]
                      < emitter.right + 3000), key=lambda d: d.x)
     assert len(strips) == cell.ballast_strips
-    width, length = rules.rppd_size(strips[0].bbox, turned=True)
-    middle = rules.rppd_terminals(width, length, turned=True)[0].moved(strips[0].x, strips[0].y).centre[1]
+    middle = rules.placed_terminals(strips[0])[0].centre[1]
 
     metal2 = [shape.rect for shape in plan.shapes if shape.layer == "Metal2"]
-    straps = sorted({rect for rect in metal2 for strip in strips
-                     for terminal in rules.rppd_terminals(width, length, turned=True)
-                     if rect.contains(terminal.moved(strip.x, strip.y))}, key=lambda rect: rect.left)
+    straps = sorted({rect for rect in metal2 for strip in strips for terminal in rules.placed_terminals(strip)
+                     if rect.contains(terminal)}, key=lambda rect: rect.left)
     assert len(straps) == cell.ballast_strips + 1
 
     pads  = CUT / (cuts_in(plan, "Via1", emitter) + rules.NPN_EMITTER_CUTS * cell.emitters)

@@ -26,12 +26,8 @@ def drawn(table: registry.Table, name: str) -> tuple[NpnArray, Plan]:
 
 
 def terminals(plan: Plan) -> list[Rect]:
-    found = []
-    for device in plan.devices:
-        if device.pcell == "rppd":
-            width, length = rules.rppd_size(device.bbox, device.turned)
-            found += [t.moved(device.x, device.y) for t in rules.rppd_terminals(width, length, device.turned)]
-    return found
+    return [terminal for device in plan.devices if device.pcell == "rppd"
+            for terminal in rules.placed_terminals(device)]
 
 
 def nm_of(value_um: float) -> int:

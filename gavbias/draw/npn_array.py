@@ -258,9 +258,7 @@ def check_straps(cell: NpnArray, layout: Plan) -> None:
     for device in layout.devices:
         if device.pcell != "rppd":
             continue
-        width, length = rules.rppd_size(device.bbox, device.turned)
-        for terminal in rules.rppd_terminals(width, length, device.turned):
-            terminal = terminal.moved(device.x, device.y)
+        for terminal in rules.placed_terminals(device):
             where = f"the terminal at {terminal.as_list()}"
             strap = next((rect for rect in metal2 if rect.contains(terminal)), None)
             if strap is None:

@@ -4,7 +4,7 @@
 
 from __future__ import annotations
 
-from gavbias.draw.plan import GRID, Rect
+from gavbias.draw.plan import GRID, Device, Rect
 
 # ----------------------------------------------------------------------------
 # Rule values from the SG13G2 layout rules
@@ -112,3 +112,10 @@ def rppd_terminals(width: int, length: int, turned: bool) -> tuple[Rect, Rect]:
     if turned:
         return upper.turned(), lower.turned()
     return upper, lower
+
+
+def placed_terminals(device: Device) -> tuple[Rect, Rect]:
+    """Upper and lower terminal of an rppd as placed in a plan."""
+    width, length = rppd_size(device.bbox, device.turned)
+    upper, lower = rppd_terminals(width, length, device.turned)
+    return upper.moved(device.x, device.y), lower.moved(device.x, device.y)

@@ -35,7 +35,7 @@ rppd_array_termination  rppd_array  input termination, four 200 ohm units in par
 
 The fingers stand in one row. A Metal1 collector bus runs above them and a Metal1 base bus below. Under each finger its own ballast strips stand side by side, turned a quarter so that their terminals run down the strip, and centred on the finger's emitter. A contacted ptap ring closes around the whole array and is its only substrate tie. It is not a guard ring.
 
-The ballast is given as a resistance per finger, a number of rppd strips in parallel and their width. The generator sets the strip length from the kit PCell's own law, 260 ohm per square plus 35 ohm um at each end, and refuses a length under the kit's 0.5 um. It also refuses a strip too long for the finger's strips to stand side by side under it, 1.24 um for four strips under Nx 4 and 4.88 um for one under Nx 1. The driver's 2.5 ohm per finger is drawn as four strips of 20 um by 0.5 um, 10 ohm each. The plan's baseline gives it as two 40 um strips (gavbias architecture, section 4.5). Four strips of half the width keep the resistance and the rppd area, and unlike a 40 um strip they fit under one finger.
+The ballast is given as a resistance per finger, a number of rppd strips in parallel and their width. The generator sets the strip length from the kit PCell's own law, 260 ohm per square plus 35 ohm um at each end, and refuses a length under the kit's 0.5 um. It also refuses a strip too long for the finger's strips to stand side by side under it. By the generator's spacing rule that is 1.24 um for four strips under Nx 4 and 4.88 um for one under Nx 1. The driver's 2.5 ohm per finger is drawn as four strips of 20 um by 0.5 um, 10 ohm each. The plan's baseline gives it as two 40 um strips (gavbias architecture, section 4.5). Four strips of half the width keep the resistance and the rppd area, and unlike a 40 um strip they fit under one finger.
 
 Every ballast terminal lies under a strap of Metal2 and Metal3 along its whole length, with Metal1 under the strap and a row of Via1 cuts along each terminal. The strips of a finger alternate in direction, so that facing terminals share one net and one strap. The driver's finger thus has five straps, E, emitter, E, emitter, E. The emitter's Metal2 drops straight down from the emitter strip to a spine of Metal2 and Metal3 above the strips, and the emitter straps run up into the spine as the teeth of a comb. The E straps stop short of the spine and carry Via2 and Via3 along their whole length up to one Metal4 plate over all the strips, which is the E pin. The outer E straps of neighbouring fingers reach towards each other up to the wire space. On each emitter strip the four emitter pads of the PCell are joined on Metal1, with Via1 cuts in the gaps between them.
 
@@ -166,7 +166,7 @@ Wire resistance added 1.54 ohm to the array before the repair and adds 0.123 to 
 
 The extracted figure at typ is compared in tests/test_npn_extracted.py with a hand calculation, re of 7.13 ohm, the 2.5 ohm ballast and the straps over the 8 fingers. The straps by hand come to 0.516 ohm a finger, from the Via1 cuts on the emitter strip, the Metal2 drop to the spine, the comb down to the middle of each terminal, and the cuts of each strap weighted by its share of the finger current. The hand figure is 1.268 ohm against 1.275 ohm extracted, within the test's 10 %. A ballast counted twice, or the ballast and the straps halved, land more than 10 % away, so the test catches either. The straps by hand are about half of the 0.99 ohm that the extraction adds. The extraction attaches each device at single nodes. Joining the emitter pads on Metal1 lowered its figure by about 0.8 ohm a finger in one extraction made outside the project's runs, which suggests that the extraction does not spread the emitter current over the four emitters as the hand calculation does.
 
-The drawn driver array grew from 101.26 by 36.73 um (3719 um2) to 101.26 by 44.45 um (4501 um2). Six of the 7.72 um are the collector bus, widened from 2 um to the 8 um that 8 mA needs on Metal1. The detector pair grew from 1461 um2 to 1572 um2, mostly for the spine.
+In the "rc" runs before and after the repair named above, the drawn driver array grew from 101.26 by 36.73 um (3719 um2) to 101.26 by 44.45 um (4501 um2). Six of the 7.72 um are the collector bus, widened from 2 um to the 8 um that 8 mA needs on Metal1. The detector pair grew from 1461 um2 to 1572 um2, mostly for the spine.
 
 The detector pair is not characterised by a row of its own. Its matching is judged in the core, by the Monte Carlo rows of gavbias_core.
 

@@ -9,14 +9,18 @@ SIGNOFF ?= signoff
 export PYTHONPATH := $(CURDIR)
 
 SOURCES := $(shell find gavbias -name '*.py' -o -name '*.toml')
-CELLS   := npn_array_driver npn_array_detector guard_ring_driver guard_ring_detector \
-           mos_mirror_pmos_k4 mos_mirror_nmos_pair mos_mirror_pmos_pair \
+CELLS   := npn_array_driver npn_array_detector npn_array_reference \
+           guard_ring_driver guard_ring_detector guard_ring_reference \
+           mos_mirror_pmos_k4 mos_mirror_nmos_k1 mos_mirror_pmos_k1 \
+           mos_mirror_pmos_follower_pair mos_mirror_pmos_follower_output \
+           mos_mirror_nmos_clamp mos_mirror_nmos_reference_pair \
            cmim_array_cin cmim_array_cout cmim_array_cb cmim_array_cdet cmim_array_cs \
            rppd_array_load rppd_array_detector rppd_array_feed rppd_array_termination
 
 # cells that hold others are drawn after them
-guard_ring_driver_HOLDS   := npn_array_driver
-guard_ring_detector_HOLDS := npn_array_detector
+guard_ring_driver_HOLDS    := npn_array_driver
+guard_ring_detector_HOLDS  := npn_array_detector
+guard_ring_reference_HOLDS := npn_array_reference
 
 .PHONY: all deps sizing test pytest typecheck signoff views clean $(CELLS)
 

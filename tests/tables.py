@@ -17,6 +17,7 @@ Rows        = dict[str, dict[str, Any]]
 TableWriter = Callable[..., Path]
 
 SHIPPED = tomllib.loads(registry.INSTANCES.read_text())
+MISSING = object()          # a field value that deletes the field
 
 
 def shipped_rows() -> Rows:
@@ -41,3 +42,13 @@ def table_text(rows: Rows, kit: str) -> str:
         lines += ["", "[[cell]]"]
         lines += [f"{key} = {toml_value(value)}" for key, value in row.items()]
     return "\n".join(lines) + "\n"
+
+
+def edited(rows: Rows, cell: str, changes: dict[str, Any]) -> Rows:
+    """rows with the cell's fields changed, MISSING ones deleted."""
+    for field, value in changes.items():
+        if value is MISSING:
+            del rows[cell][field]
+        else:
+            rows[cell][field] = value
+    return rows

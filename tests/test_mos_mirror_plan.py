@@ -1,22 +1,18 @@
 # ============================================================================
-# test_mos_mirror_plan.py  common centroid and sizes of the drawn mirrors
+# test_mos_mirror_plan.py  centroids, dummies and sizes of the MOS cells
 # ============================================================================
 
 from __future__ import annotations
 
-import json
-import os
-import shutil
-import subprocess
-import sys
 import tomllib
 from fractions import Fraction
 from pathlib import Path
 
 import pytest
+from copies import run_patched
 
 from gavbias.cells import registry
-from gavbias.cells.mos_mirror import MosMirror
+from gavbias.cells.mos_mirror import MosGroup, MosMirror
 from gavbias.draw import mos_mirror as drawing
 from gavbias.draw.plan import Device, Plan
 from gavbias.errors import ParameterError
@@ -24,32 +20,38 @@ from gavbias.errors import ParameterError
 ROOT  = Path(__file__).resolve().parent.parent
 PATCH = ROOT / "tests" / "faults" / "mirror_swap.patch"
 
-# Gate width of each side in um, counted from the rows of the instance table
-# as units times 2 fingers of 2 um.
-HAND_WIDTHS = {
-    "mos_mirror_pmos_k4":   {"IN": 4.0, "OUT": 16.0},
-    "mos_mirror_nmos_pair": {"IN": 8.0, "OUT": 8.0},
-    "mos_mirror_pmos_pair": {"IN": 8.0, "OUT": 8.0},
+# Gate width of each device in um, the active units and the dummies, counted
+# from the rows of the instance table: units times fingers times finger width.
+HAND_COUNTS = {
+    # cell                              gate width of each device          units  dummies
+    "mos_mirror_pmos_k4":              ({"IN": 4.0, "OUT": 16.0},          5,     2),
+    "mos_mirror_nmos_k1":              ({"IN": 8.0, "OUT": 8.0},           4,     2),
+    "mos_mirror_pmos_k1":              ({"IN": 8.0, "OUT": 8.0},           4,     2),
+    "mos_mirror_pmos_follower_pair":   ({"A": 3.5, "B": 3.5},              4,     2),
+    "mos_mirror_nmos_reference_pair":  ({"A": 8.0, "B": 8.0},              4,     2),
+    "mos_mirror_pmos_follower_output": ({"M": 100.0},                      1,     2),
+    "mos_mirror_nmos_clamp":           ({"M": 40.0},                       1,     2),
 }
+TWO_DEVICE = sorted(name for name, (widths, _, _) in HAND_COUNTS.items() if len(widths) == 2)
 
 # Run in a copy of the package with this module beside it: the order and the
-# centroids of every mirror row of the copy's own instance table.
+# centroids of every two-device cell of the copy's own instance table.
 PROBE = """
 import json, sys, tomllib
 import gavbias
-from gavbias.cells.mos_mirror import MosMirror
-from gavbias.cells.registry import INSTANCES
+from gavbias.cells.registry import INSTANCES, parameter_class
 from gavbias.draw.mos_mirror import plan
 from test_mos_mirror_plan import centroids
 
-mirrors = {}
+cells = {}
 for row in tomllib.loads(INSTANCES.read_text())["cell"]:
     if row.get("primitive") == "mos_mirror":
-        cell   = MosMirror.from_table(row)
+        cell = parameter_class(row["name"], "mos_mirror", row).from_table(row)
         cell.validate({})
-        middle = centroids(plan(cell), cell.order(), cell.dummies)
-        mirrors[cell.name] = {"order": cell.order(), "centroids": {role: str(x) for role, x in middle.items()}}
-json.dump({"package": gavbias.__file__, "mirrors": mirrors}, sys.stdout)
+        if len(set(cell.order())) == 2:
+            middle = centroids(plan(cell), cell.order(), cell.dummies)
+            cells[cell.name] = {"order": cell.order(), "centroids": {role: str(x) for role, x in middle.items()}}
+json.dump({"package": gavbias.__file__, "cells": cells}, sys.stdout)
 """
 
 
@@ -57,22 +59,27 @@ json.dump({"package": gavbias.__file__, "mirrors": mirrors}, sys.stdout)
 # Reading the drawn plan
 # ----------------------------------------------------------------------------
 
-def mirrors(table: registry.Table) -> dict[str, MosMirror]:
-    return {name: cell for name, cell in table.items() if isinstance(cell, MosMirror)}
+def groups(table: registry.Table) -> dict[str, MosGroup]:
+    return {name: cell for name, cell in table.items() if isinstance(cell, MosGroup)}
+
+
+def row_of(plan: Plan) -> list[Device]:
+    """The MOS devices in x order, which must share one row."""
+    rows = {device.y for device in plan.devices}
+    assert len(rows) == 1, f"{plan.cell} has {len(rows)} rows of devices"
+    return sorted(plan.devices, key=lambda device: device.x)
 
 
 def active_units(plan: Plan, order: list[str], dummies: int) -> list[tuple[str, Device]]:
-    """Devices of the middle row in x order, end dummies left out, each with its role."""
-    rows = sorted({device.y for device in plan.devices})
-    assert len(rows) == 3, f"{plan.cell} has {len(rows)} rows of devices"
-    row = sorted((device for device in plan.devices if device.y == rows[1]), key=lambda device: device.x)
+    """Devices of the row in x order, end dummies left out, each with its role."""
+    row = row_of(plan)
     assert len(row) == len(order) + 2 * dummies
     return list(zip(order, row[dummies:len(row) - dummies], strict=True))
 
 
 def centroids(plan: Plan, order: list[str], dummies: int) -> dict[str, Fraction]:
-    """Exact mean x of the PCell outlines of each role."""
-    doubled: dict[str, list[int]] = {"IN": [], "OUT": []}
+    """Exact mean x of the PCell outlines of each device."""
+    doubled: dict[str, list[int]] = {role: [] for role in order}
     for role, device in active_units(plan, order, dummies):
         doubled[role].append(device.bbox.left + device.bbox.right)
     return {role: Fraction(sum(values), 2 * len(values)) for role, values in doubled.items()}
@@ -88,74 +95,65 @@ def width_um(device: Device) -> float:
 # Common centroid
 # ----------------------------------------------------------------------------
 
-def test_every_mirror_is_hand_counted(table: registry.Table) -> None:
-    assert set(mirrors(table)) == set(HAND_WIDTHS)
+def test_every_mos_cell_is_hand_counted(table: registry.Table) -> None:
+    assert set(groups(table)) == set(HAND_COUNTS)
 
 
-@pytest.mark.parametrize("name", sorted(HAND_WIDTHS))
+@pytest.mark.parametrize("name", TWO_DEVICE)
 def test_centroids_coincide(table: registry.Table, name: str) -> None:
-    cell   = mirrors(table)[name]
+    cell   = groups(table)[name]
     middle = centroids(registry.plan(cell, table), cell.order(), cell.dummies)
-    assert middle["IN"] == middle["OUT"]
+    assert len(middle) == 2
+    first, second = middle.values()
+    assert first == second
 
 
 def test_swapped_units_move_the_centroids(table: registry.Table, tmp_path: Path) -> None:
-    shutil.copytree(ROOT / "gavbias", tmp_path / "gavbias", ignore=shutil.ignore_patterns("__pycache__"))
-    patched = subprocess.run(["patch", "-p1", "--fuzz=0", "--batch", "--forward", "-i", str(PATCH)],
-                             cwd=tmp_path, capture_output=True, text=True, check=False)
-    assert patched.returncode == 0, patched.stdout + patched.stderr
-    assert patched.stdout.strip() == "patching file gavbias/cells/mos_mirror.py", patched.stdout
+    result = run_patched(PATCH, "gavbias/cells/mos_mirror.py", PROBE, tmp_path)
+    assert sorted(result["cells"]) == TWO_DEVICE
 
-    environment = dict(os.environ, PYTHONPATH=os.pathsep.join([str(tmp_path), str(ROOT / "tests")]))
-    probe = subprocess.run([sys.executable, "-c", PROBE], cwd=tmp_path, env=environment,
-                           capture_output=True, text=True, check=False, timeout=120)
-    assert probe.returncode == 0, probe.stderr
-    result = json.loads(probe.stdout)
-    assert Path(result["package"]).resolve().is_relative_to(tmp_path.resolve())
-    assert set(result["mirrors"]) == set(HAND_WIDTHS)
-
-    for name, drawn in result["mirrors"].items():
-        assert drawn["order"] != mirrors(table)[name].order(), f"{name}: the patch left the order as it was"
-        moved = {role: Fraction(text) for role, text in drawn["centroids"].items()}
-        assert moved["IN"] != moved["OUT"], name
+    for name, drawn in result["cells"].items():
+        assert drawn["order"] != groups(table)[name].order(), f"{name}: the patch left the order as it was"
+        first, second = (Fraction(text) for text in drawn["centroids"].values())
+        assert first != second, name
 
 
 # ----------------------------------------------------------------------------
 # Sizes and counts
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", sorted(HAND_WIDTHS))
-def test_gate_width_of_each_side(table: registry.Table, name: str) -> None:
-    cell  = mirrors(table)[name]
-    drawn = {"IN": 0.0, "OUT": 0.0}
+@pytest.mark.parametrize("name", sorted(HAND_COUNTS))
+def test_gate_width_of_each_device(table: registry.Table, name: str) -> None:
+    cell  = groups(table)[name]
+    drawn = {role: 0.0 for role in cell.order()}
     for role, device in active_units(registry.plan(cell, table), cell.order(), cell.dummies):
         drawn[role] += width_um(device)
-    assert drawn == pytest.approx(HAND_WIDTHS[name], abs=1e-9)
+    assert drawn == pytest.approx(HAND_COUNTS[name][0], abs=1e-9)
 
 
-@pytest.mark.parametrize("name", sorted(HAND_WIDTHS))
-def test_one_pcell_for_each_transistor(table: registry.Table, name: str) -> None:
-    cell    = mirrors(table)[name]
+@pytest.mark.parametrize("name", sorted(HAND_COUNTS))
+def test_units_and_a_dummy_at_each_row_end(table: registry.Table, name: str) -> None:
+    cell    = groups(table)[name]
     layout  = registry.plan(cell, table)
     netlist = registry.subcircuit(cell, table)
-    assert len(layout.devices) == len(netlist.instances) == 3 * cell.columns()
+    _, units, dummies = HAND_COUNTS[name]
+    body    = (cell.body(),) * 4
+
+    tied   = [instance for instance in netlist.instances if instance.nodes == body]
+    active = [instance for instance in netlist.instances if instance.nodes != body]
+    assert (len(active), len(tied)) == (units, dummies)
+
+    row  = row_of(layout)
+    ends = row[:cell.dummies] + row[len(row) - cell.dummies:]
+    assert len(row) == units + dummies
+    for device, instance in zip(ends, tied, strict=True):
+        assert dict(instance.params) == {key: str(value) for key, value in device.params.items()}
     assert {device.pcell for device in layout.devices} == {cell.polarity}
 
 
-@pytest.mark.parametrize("name", sorted(HAND_WIDTHS))
-def test_rows_share_one_pitch(table: registry.Table, name: str) -> None:
-    cell    = mirrors(table)[name]
-    layout  = registry.plan(cell, table)
-    rows    = sorted({device.y for device in layout.devices})
-    columns = [sorted(device.x for device in layout.devices if device.y == y) for y in rows]
-    assert columns[0] == columns[1] == columns[2]
-    steps = {right - left for left, right in zip(columns[0], columns[0][1:])}
-    assert len(steps) == 1
-
-
-@pytest.mark.parametrize("name", sorted(HAND_WIDTHS))
+@pytest.mark.parametrize("name", sorted(HAND_COUNTS))
 def test_well_and_pins(table: registry.Table, name: str) -> None:
-    cell   = mirrors(table)[name]
+    cell   = groups(table)[name]
     layout = registry.plan(cell, table)
     wells  = [shape.rect for shape in layout.shapes if shape.layer == "NWell"]
     if cell.polarity == "pmos":
@@ -163,7 +161,7 @@ def test_well_and_pins(table: registry.Table, name: str) -> None:
         assert all(wells[0].contains(device.bbox) for device in layout.devices)
     else:
         assert wells == []
-    assert sorted(pin.name for pin in layout.pins) == sorted(["IN", "OUT", cell.rail()])
+    assert sorted(pin.name for pin in layout.pins) == sorted(cell.ports())
 
 
 # ----------------------------------------------------------------------------
@@ -179,11 +177,11 @@ def mirror_with(name: str, **changes: object) -> MosMirror:
 @pytest.mark.parametrize("value, fails", [("0.3 um", False), ("0.295 um", True)])
 def test_finger_width_limit(polarity: str, value: str, fails: bool) -> None:
     if not fails:
-        drawing.plan(mirror_with("mos_mirror_nmos_pair", polarity=polarity, unit_width=value))
+        drawing.plan(mirror_with("mos_mirror_nmos_k1", polarity=polarity, unit_width=value))
         return
     with pytest.raises(ParameterError) as caught:
-        mirror_with("mos_mirror_nmos_pair", polarity=polarity, unit_width=value)
-    assert (caught.value.cell, caught.value.field, caught.value.value) == ("mos_mirror_nmos_pair", "unit_width",
+        mirror_with("mos_mirror_nmos_k1", polarity=polarity, unit_width=value)
+    assert (caught.value.cell, caught.value.field, caught.value.value) == ("mos_mirror_nmos_k1", "unit_width",
                                                                           "0.295 um")
     assert "0.3 um to 10 um" in caught.value.allowed
 

@@ -4,12 +4,11 @@
 
 from __future__ import annotations
 
-import re
-import subprocess
 from pathlib import Path
 
 import ngspice
 import pytest
+from copies import extract
 
 from gavbias.cells import registry
 from gavbias.cells.npn_array import NpnArray
@@ -22,10 +21,8 @@ from gavbias.sizing.design import BASELINE
 from gavbias.sizing.npn import npn_point
 
 ROOT     = Path(__file__).resolve().parent.parent
-CONFIG   = ROOT / "signoff" / "primitives.toml"
 LIMITS   = ROOT / "signoff" / "gavbias_core.limits.toml"
 CELL     = "npn_array_driver"
-TIMEOUT  = 300        # s, a hang guard, an extraction takes a few seconds
 
 TOTAL_TOLERANCE  = 0.10     # of the extracted npn_re_eff
 WIRING_TOLERANCE = 0.05     # of the committed wiring per finger
@@ -43,25 +40,6 @@ VCC            = 1.2
 # Extraction and the npn bench
 # ----------------------------------------------------------------------------
 
-def extract(parasitics: str, folder: Path) -> Path:
-    """The driver array extracted by signoff with the given parasitics."""
-    text = CONFIG.read_text()
-    lines = re.findall(r'^parasitics\s*=\s*"rc"\s*$', text, re.MULTILINE)
-    assert len(lines) == 1, "signoff/primitives.toml no longer sets parasitics = \"rc\" once"
-    folder.mkdir(parents=True)
-    config = folder / "primitives.toml"
-    config.write_text(text.replace(lines[0], f'parasitics = "{parasitics}"'))
-
-    command = ["signoff", "extract", str(config), CELL, "--to", str(folder), "--out", str(folder / "logs")]
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT, check=False)
-    except FileNotFoundError:
-        pytest.fail("signoff is not on PATH")
-    netlist = folder / f"{CELL}.spice"
-    assert result.returncode == 0 and netlist.is_file(), result.stdout + result.stderr
-    return netlist
-
-
 def bench(netlist: Path, folder: Path) -> float:
     """npn_re_eff of one extracted netlist at typ, from the project's npn bench."""
     body = (ROOT / "benches" / "npn.sp").read_text().splitlines()
@@ -73,7 +51,7 @@ def bench(netlist: Path, folder: Path) -> float:
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory: pytest.TempPathFactory) -> dict[str, float]:
     folder = tmp_path_factory.mktemp("extracted")
-    return {parasitics: bench(extract(parasitics, folder / parasitics), folder / parasitics)
+    return {parasitics: bench(extract(CELL, parasitics, folder / parasitics), folder / parasitics)
             for parasitics in ("rc", "c")}
 
 

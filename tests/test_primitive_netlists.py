@@ -26,23 +26,58 @@ def test_k4_mirror_matches_hand_count(table: registry.Table) -> None:
     assert ports == ["IN", "OUT", "VDD"]
     assert all(line.model == "sg13_lv_pmos" for line in lines)
 
-    # one diode, four outputs, seven dummies in each of three rows less the five
+    # one diode, four outputs and a dummy at each end of the row
     active  = [line for line in lines if line.nodes != ["VDD"] * 4]
     dummies = [line for line in lines if line.nodes == ["VDD"] * 4]
     assert [line.nodes for line in active].count(["IN", "IN", "VDD", "VDD"]) == 1
     assert [line.nodes for line in active].count(["OUT", "IN", "VDD", "VDD"]) == 4
-    assert len(active) == 5 and len(dummies) == 2 + 2 * 7
+    assert len(active) == 5 and len(dummies) == 2
 
     for line in lines:
         assert line.params == {"w": "4u", "l": "1u", "ng": "2"}
 
 
-def test_nmos_pair_sits_on_vss(table: registry.Table) -> None:
-    ports, lines = lines_of(table, "mos_mirror_nmos_pair")
+def test_nmos_k1_mirror_sits_on_vss(table: registry.Table) -> None:
+    ports, lines = lines_of(table, "mos_mirror_nmos_k1")
     assert ports == ["IN", "OUT", "VSS"]
     sides = [line.nodes[0] for line in lines if line.nodes[0] != "VSS"]
     assert sides.count("IN") == sides.count("OUT") == 2
     assert all(line.nodes[2:] == ["VSS", "VSS"] for line in lines)
+
+
+@pytest.mark.parametrize("name, model, body, width, length", [
+    ("mos_mirror_pmos_follower_pair",  "sg13_lv_pmos", "VDD", "1.75u", "0.5u"),
+    ("mos_mirror_nmos_reference_pair", "sg13_lv_nmos", "VSS", "4u",    "4u"),
+])
+def test_pair_has_two_sides_on_one_source(table: registry.Table, name: str, model: str, body: str,
+                                          width: str, length: str) -> None:
+    ports, lines = lines_of(table, name)
+    assert ports == ["D1", "G1", "D2", "G2", "S", body]
+    assert all(line.model == model for line in lines)
+
+    active = [line.nodes for line in lines if line.nodes != [body] * 4]
+    assert active.count(["D1", "G1", "S", body]) == active.count(["D2", "G2", "S", body]) == 2
+    assert len(active) == 4 and len(lines) == 6
+    for line in lines:
+        assert line.params == {"w": width, "l": length, "ng": "1"}
+
+
+@pytest.mark.parametrize("name, model, fingers, width", [
+    ("mos_mirror_pmos_follower_output", "sg13_lv_pmos", 10, 10.0),
+    ("mos_mirror_nmos_clamp",           "sg13_lv_nmos", 8,  5.0),
+])
+def test_single_device_has_its_own_body(table: registry.Table, name: str, model: str, fingers: int,
+                                        width: float) -> None:
+    ports, lines = lines_of(table, name)
+    assert ports == ["D", "G", "S", "B"]
+    assert all(line.model == model for line in lines)
+
+    device  = [line for line in lines if line.nodes == ["D", "G", "S", "B"]]
+    dummies = [line for line in lines if line.nodes == ["B"] * 4]
+    assert len(device) == 1 and len(dummies) == 2 and len(lines) == 3
+    assert device[0].params == {"w": f"{fingers * width:g}u", "l": "0.5u", "ng": str(fingers)}
+    for line in dummies:
+        assert line.params == {"w": f"{width:g}u", "l": "0.5u", "ng": "1"}
 
 
 # ----------------------------------------------------------------------------

@@ -443,10 +443,10 @@ def test_area_of_made_up_views(tmp_path: Path) -> None:
     for cell in {*budgets.PLACED, *(cell for cell, _ in budgets.ESTIMATED.values())}:
         (tmp_path / f"{cell}.lef").write_text(f"MACRO {cell}\n  SIZE 10.000 BY 10.000 ;\nEND {cell}\n")
 
-    # 17 placed cells and 6.15 estimated ones of 100 um2, with 30 % for wiring
+    # 22 placed cells and 1.15 estimated ones of 100 um2, with 30 % for wiring
     result = budgets.area(tmp_path)
-    assert result.drawn == pytest.approx(1700.0)
-    assert result.estimated == pytest.approx(615.0)
+    assert result.drawn == pytest.approx(2200.0)
+    assert result.estimated == pytest.approx(115.0)
     assert result.total == pytest.approx(1.3 * 2315.0)
 
 

@@ -14,13 +14,15 @@ from gavbias import kit
 from gavbias.__main__ import main
 from gavbias.cells import registry
 from gavbias.errors import KitError, ParameterError
-from tables import Rows, TableWriter
+from tables import MISSING, Rows, TableWriter, edited
 
 DRIVER   = "npn_array_driver"
 DETECTOR = "npn_array_detector"
 RING     = "guard_ring_driver"
 MIRROR   = "mos_mirror_pmos_k4"
-PAIR     = "mos_mirror_nmos_pair"
+PAIR     = "mos_mirror_nmos_k1"
+INPUT    = "mos_mirror_pmos_follower_pair"
+CLAMP    = "mos_mirror_nmos_clamp"
 CIN      = "cmim_array_cin"
 COUT     = "cmim_array_cout"
 CB       = "cmim_array_cb"
@@ -28,15 +30,6 @@ CDET     = "cmim_array_cdet"
 LOAD     = "rppd_array_load"
 SENSE    = "rppd_array_detector"
 FEED     = "rppd_array_feed"
-MISSING  = object()
-
-def edited(rows: Rows, cell: str, changes: dict[str, Any]) -> Rows:
-    for field, value in changes.items():
-        if value is MISSING:
-            del rows[cell][field]
-        else:
-            rows[cell][field] = value
-    return rows
 
 
 # ----------------------------------------------------------------------------
@@ -104,6 +97,16 @@ EDGES += [
     (MIRROR,    "unit_fingers",   8,            9,             {}),
     (MIRROR,    "dummies",        1,            0,             {}),
     (MIRROR,    "dummies",        2,            3,             {}),
+    (INPUT,     "device_units",   2,            1,             {}),
+    (INPUT,     "device_units",   8,            9,             {}),
+    (INPUT,     "device_units",   4,            3,             {}),
+    (INPUT,     "unit_fingers",   8,            9,             {}),
+    (INPUT,     "unit_width",     "0.3 um",     "0.299 um",    {}),
+    (INPUT,     "dummies",        2,            3,             {}),
+    (CLAMP,     "unit_fingers",   16,           17,            {}),
+    (CLAMP,     "unit_fingers",   1,            0,             {}),
+    (CLAMP,     "unit_length",    "10 um",      "10.001 um",   {}),
+    (CLAMP,     "dummies",        1,            0,             {}),
     (CIN,       "capacitance",    "6.06 pF",    "6.061 pF",    {}),
     (CIN,       "capacitance",    "5.941 pF",   "5.94 pF",     {}),
     (CDET,      "capacitance",    "0.0106 pF",  "0.0099 pF",   {"unit_width": "2.6 um", "unit_length": "2.6 um",
@@ -185,6 +188,12 @@ GARBLED = [
     pytest.param(MIRROR, "polarity", "PMOS", "one of nmos, pmos", id="polarity-in-capitals"),
     pytest.param(MIRROR, "polarity", MISSING, "one of nmos, pmos", id="missing-polarity"),
     pytest.param(MIRROR, "unit_length", "1 ohm", "0.13 um to 10 um", id="length-in-ohm"),
+    pytest.param(INPUT, "form", "square", "one of mirror, pair, single", id="form-unknown"),
+    pytest.param(INPUT, "form", MISSING, "one of mirror, pair, single", id="missing-form"),
+    pytest.param(INPUT, "device_units", "two", "2 to 8", id="units-in-words"),
+    pytest.param(INPUT, "device_units", MISSING, "2 to 8", id="missing-units"),
+    pytest.param(CLAMP, "unit_fingers", 8.0, "1 to 16", id="fingers-as-float"),
+    pytest.param(CLAMP, "polarity", MISSING, "one of nmos, pmos", id="missing-clamp-polarity"),
     pytest.param(CIN, "capacitance", "6 uF", "0.01 pF to 20 pF", id="capacitance-in-uF"),
     pytest.param(CIN, "capacitance", "six pF", "0.01 pF to 20 pF", id="capacitance-in-words"),
     pytest.param(CIN, "columns", MISSING, "1 to 16", id="missing-columns"),
@@ -220,6 +229,19 @@ def test_unknown_field_fails(rows: Rows, write_table: TableWriter) -> None:
     with pytest.raises(ParameterError) as caught:
         registry.load_table(write_table(rows))
     assert caught.value.field == "ballast_length"
+
+
+@pytest.mark.parametrize("cell, form, field", [
+    (MIRROR, "pair",   "ratio"),
+    (INPUT,  "single", "device_units"),
+    (CLAMP,  "mirror", "ratio"),
+])
+def test_field_of_another_form_fails(rows: Rows, write_table: TableWriter, cell: str, form: str,
+                                     field: str) -> None:
+    rows[cell]["form"] = form
+    with pytest.raises(ParameterError) as caught:
+        registry.load_table(write_table(rows))
+    assert (caught.value.cell, caught.value.field) == (cell, field)
 
 
 @pytest.mark.parametrize("around", ["npn_array_spare", "guard_ring_detector"])

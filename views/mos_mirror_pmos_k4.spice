@@ -9,18 +9,4 @@ XM4 OUT IN VDD VDD sg13_lv_pmos w=4u l=1u ng=2
 XM5 OUT IN VDD VDD sg13_lv_pmos w=4u l=1u ng=2
 XMD1 VDD VDD VDD VDD sg13_lv_pmos w=4u l=1u ng=2
 XMD2 VDD VDD VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-XMD3 VDD VDD VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-XMD4 VDD VDD VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-XMD5 VDD VDD VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-XMD6 VDD VDD VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-XMD7 VDD VDD VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-XMD8 VDD VDD VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-XMD9 VDD VDD VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-XMD10 VDD VDD VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-XMD11 VDD VDD VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-XMD12 VDD VDD VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-XMD13 VDD VDD VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-XMD14 VDD VDD VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-XMD15 VDD VDD VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-XMD16 VDD VDD VDD VDD sg13_lv_pmos w=4u l=1u ng=2
 .ends

@@ -7,7 +7,7 @@ from __future__ import annotations
 from collections.abc import Mapping
 from dataclasses import dataclass, field
 
-from gavbias.cells.npn_array import NpnArray
+from gavbias.cells.npn_array import NpnArray, NpnCore
 from gavbias.cells.parameters import CellParameters, limits
 from gavbias.errors import ParameterError
 from gavbias.units import Micrometre
@@ -27,7 +27,7 @@ class GuardRing(CellParameters):
     ntap_width:   Micrometre = field(metadata=limits(0.3, 5.0))
 
     def validate(self, table: Mapping[str, CellParameters]) -> None:
-        if not isinstance(table.get(self.around), NpnArray):
+        if not isinstance(table.get(self.around), (NpnArray, NpnCore)):
             raise ParameterError(self.name, "around", self.around, "the name of an npn_array cell")
 
 

@@ -1,11 +1,12 @@
 # ============================================================================
-# npn_array.py  npn13G2 finger array with emitter ballast
+# npn_array.py  npn13G2 finger arrays and the centred reference core
 # ============================================================================
 
 from __future__ import annotations
 
 from collections.abc import Mapping
 from dataclasses import dataclass, field
+from typing import ClassVar
 
 from gavbias import kit
 from gavbias.cells.parameters import CellParameters, limits
@@ -26,6 +27,8 @@ ROW_FINGERS_MAX       = 16
 
 @dataclass(frozen=True)
 class NpnArray(CellParameters):
+    form: ClassVar[str | None] = "row"
+
     devices:        int        = field(metadata=limits(1, 2))                      # two share one row, interleaved
     fingers:        int        = field(metadata=limits(1, ROW_FINGERS_MAX))        # of each device
     emitters:       int        = field(metadata=limits(1, kit.NPN_EMITTERS_MAX))   # Nx of each npn13G2
@@ -121,3 +124,43 @@ def subcircuit(cell: NpnArray) -> Subcircuit:
         for number in range(1, cell.ballast_strips + 1):
             instances.append(Instance(f"XRE{finger}_{number}", (emitter, "E", "VSS"), "rppd", strip))
     return Subcircuit(cell.name, names, tuple(instances))
+
+
+# ----------------------------------------------------------------------------
+# Reference core, one unit centred among eight
+# ----------------------------------------------------------------------------
+
+CORE_SIDE   = 3          # units along each side of the square
+CORE_CENTRE = 4          # index of the middle unit, rows from the bottom
+
+
+@dataclass(frozen=True)
+class NpnCore(CellParameters):
+    form: ClassVar[str | None] = "centred"
+
+    emitters:       int         = field(metadata=limits(1, kit.NPN_EMITTERS_MAX))  # Nx of each unit
+    ring_width:     Micrometre  = field(metadata=limits(0.3, 5.0))
+    ring_space:     Micrometre  = field(metadata=limits(0.6, 10.0))
+    finger_current: Milliampere = field(metadata=limits(0.001, 2.0))              # largest DC of a unit
+
+    def order(self) -> list[int]:
+        """Device of each unit, rows from the bottom and left to right; the
+        middle unit is the first device, the ring of eight the second."""
+        return [0 if index == CORE_CENTRE else 1 for index in range(CORE_SIDE * CORE_SIDE)]
+
+    def ratio(self) -> int:
+        return self.order().count(1) // self.order().count(0)
+
+
+def core_ports(cell: NpnCore) -> tuple[str, ...]:
+    return ("C1", "B1", "C2", "B2", "E", "VSS")
+
+
+def core_subcircuit(cell: NpnCore) -> Subcircuit:
+    names     = core_ports(cell)
+    terminals = (names[0:2], names[2:4])
+    instances = tuple(
+        Instance(f"XQ{number}", (*terminals[device], "E", "VSS"), "npn13G2",
+                 (("Nx", str(cell.emitters)), ("le", kit.NPN_EMITTER_LENGTH), ("we", kit.NPN_EMITTER_WIDTH)))
+        for number, device in enumerate(cell.order(), start=1))
+    return Subcircuit(cell.name, names, instances)

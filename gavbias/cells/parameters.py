@@ -7,7 +7,7 @@ from __future__ import annotations
 import dataclasses
 import typing
 from collections.abc import Mapping
-from typing import Any, TypeVar
+from typing import Any, ClassVar, TypeVar
 
 from gavbias.errors import ParameterError
 from gavbias.units import Quantity, UnitError, format_quantity, parse_quantity
@@ -53,6 +53,10 @@ def describe_range(low: float, high: float, kind: type[Any]) -> str:
 class CellParameters:
     name: str
 
+    # Primitives with several forms name the form of each class here; the
+    # instance table then names it in the cell's form key.
+    form: ClassVar[str | None] = None
+
     def validate(self, table: Mapping[str, CellParameters]) -> None:
         """Checks that involve more than one field or another cell."""
 
@@ -67,6 +71,8 @@ class CellParameters:
         hints = typing.get_type_hints(cls)
 
         known = {field.name for field in dataclasses.fields(cls)} | {"primitive"}
+        if cls.form is not None:
+            known.add("form")
         for key in table:
             if key not in known:
                 raise ParameterError(name, key, table[key], f"no such field in {cls.__name__}")

@@ -16,6 +16,7 @@ from gavbias.draw import cmim_array as cmim_array_drawing
 from gavbias.draw import guard_ring as guard_ring_drawing
 from gavbias.draw import mos_mirror as mos_mirror_drawing
 from gavbias.draw import npn_array as npn_array_drawing
+from gavbias.draw import npn_core as npn_core_drawing
 from gavbias.draw import rppd_array as rppd_array_drawing
 from gavbias.draw.plan import Plan
 from gavbias.errors import ParameterError
@@ -23,12 +24,13 @@ from gavbias.writers.spice import Subcircuit
 
 INSTANCES = Path(__file__).with_name("instances.toml")
 
-PRIMITIVES: dict[str, type[CellParameters]] = {
-    "npn_array":  npn_array.NpnArray,
-    "guard_ring": guard_ring.GuardRing,
-    "mos_mirror": mos_mirror.MosMirror,
-    "cmim_array": cmim_array.CmimArray,
-    "rppd_array": rppd_array.RppdArray,
+# Each primitive with its forms; a primitive of one form has it under "".
+PRIMITIVES: dict[str, dict[str, type[CellParameters]]] = {
+    "npn_array":  {"row": npn_array.NpnArray, "centred": npn_array.NpnCore},
+    "guard_ring": {"": guard_ring.GuardRing},
+    "mos_mirror": {"mirror": mos_mirror.MosMirror, "pair": mos_mirror.MosPair, "single": mos_mirror.MosSingle},
+    "cmim_array": {"": cmim_array.CmimArray},
+    "rppd_array": {"": rppd_array.RppdArray},
 }
 
 Table = dict[str, CellParameters]
@@ -61,7 +63,7 @@ def load_table(path: Path = INSTANCES, kit_name: str | None = None) -> Table:
         primitive = row.get("primitive")
         if primitive not in PRIMITIVES:
             raise ParameterError(name, "primitive", primitive, f"one of {', '.join(PRIMITIVES)}")
-        table[name] = PRIMITIVES[primitive].from_table(row)
+        table[name] = parameter_class(name, primitive, row).from_table(row)
 
     if not table:
         raise ParameterError(str(path), "cell", "missing", "at least one [[cell]]")
@@ -74,6 +76,17 @@ def load_table(path: Path = INSTANCES, kit_name: str | None = None) -> Table:
     return table
 
 
+def parameter_class(name: str, primitive: str, row: dict[str, Any]) -> type[CellParameters]:
+    """The class of the cell's form, which the row names where the primitive has several."""
+    forms = PRIMITIVES[primitive]
+    if "" in forms:
+        return forms[""]
+    form = row.get("form", "missing")
+    if not isinstance(form, str) or form not in forms:
+        raise ParameterError(name, "form", form, f"one of {', '.join(forms)}")
+    return forms[form]
+
+
 # ----------------------------------------------------------------------------
 # Views of one cell
 # ----------------------------------------------------------------------------
@@ -84,7 +97,10 @@ Planner   = Callable[[Any], Plan]
 # cells whose views need no other cell
 STANDALONE: dict[type[CellParameters], tuple[Netlister, Planner]] = {
     npn_array.NpnArray:   (npn_array.subcircuit,  npn_array_drawing.plan),
+    npn_array.NpnCore:    (npn_array.core_subcircuit, npn_core_drawing.plan),
     mos_mirror.MosMirror: (mos_mirror.subcircuit, mos_mirror_drawing.plan),
+    mos_mirror.MosPair:   (mos_mirror.subcircuit, mos_mirror_drawing.plan),
+    mos_mirror.MosSingle: (mos_mirror.subcircuit, mos_mirror_drawing.plan),
     cmim_array.CmimArray: (cmim_array.subcircuit, cmim_array_drawing.plan),
     rppd_array.RppdArray: (rppd_array.subcircuit, rppd_array_drawing.plan),
 }

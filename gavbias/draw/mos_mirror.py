@@ -1,12 +1,12 @@
 # ============================================================================
-# mos_mirror.py  layout plan of the common-centroid MOS mirror
+# mos_mirror.py  layout plan of the MOS mirror, pair and single device
 # ============================================================================
 
 from __future__ import annotations
 
-from typing import List
+from typing import List, Tuple
 
-from gavbias.cells.mos_mirror import PCELLS, MosMirror, ports
+from gavbias.cells.mos_mirror import PCELLS, MosGroup
 from gavbias.draw import rules
 from gavbias.draw.plan import GRID, Device, Pin, Plan, Rect, bounding, nm, on_grid
 from gavbias.draw.wiring import cut_row, tie_ring, via1_column, via2_column
@@ -53,20 +53,19 @@ def mos_stripes(length: int, width: int, fingers: int) -> List[Rect]:
 # ----------------------------------------------------------------------------
 # Drawing values
 # ----------------------------------------------------------------------------
-# Heights are from the top of each device's Activ unless named otherwise.
+# Heights are from the top of the row's Activ unless named otherwise.
 
-DEVICE_GAP     = 1000     # Activ to Activ along a row
+DEVICE_GAP     = 1000     # Activ to Activ along the row
 BAR_BOTTOM     = 100      # gate poly bar joining the fingers
 BAR_TOP        = 520
 BAR_CONT       = 360      # centre of the contacts on the bar
 POLY_OVER_CONT = 70
 STRAP_BOTTOM   = 200      # Metal1 over the bar, clear of the contact columns
-POLY_SPACE     = 220      # gate end of one row to the bar of the next
-ROW_GAP        = BAR_TOP + POLY_SPACE + GATE_END
-RAIL_TOP       = -180     # from the bottom of the active row's Activ
+RAIL_TOP       = -180     # from the bottom of the row's Activ
+RAIL_HEIGHT    = 540
 VIA_PAD        = rules.VIA1_SIZE + 2 * rules.METAL_OVER_VIA
 DRAIN_PAD      = 310      # keeps the Metal1 area rule on a 0.3 um finger
-BUS_WIDTH      = 800
+BUS_WIDTH      = 600
 BUS_SPACE      = 400
 RING_WIDTH     = 600
 RING_SPACE     = 1000
@@ -77,138 +76,148 @@ DUMMY          = "DUMMY"
 # Plan
 # ----------------------------------------------------------------------------
 
-def plan(cell: MosMirror) -> Plan:
-    """Three rows of unit PCells at one pitch: a dummy row, the active row
-    with end dummies and a dummy row. Drains rise on Metal2 to the IN and
-    OUT buses on Metal3 over the active row, sources fall on Metal1 to the
-    rail strip under it, and a ring ties the body to the rail."""
+def plan(cell: MosGroup) -> Plan:
+    """One row of unit PCells with a dummy at each end. Every drain, source
+    and gate rises on a Metal2 strap across a stack of Metal3 buses over the
+    row, one bus a net. Sources on the body and the dummies fall on Metal1 to
+    a rail strip under the row, and a ring ties the body."""
     check(cell)
-    layout  = Plan(cell.name)
-    length  = nm(cell.unit_length)
-    width   = nm(cell.unit_width)
-    fingers = cell.unit_fingers
-    pcell   = PCELLS[cell.polarity]
-    params  = {key: (int(value) if key == "ng" else value) for key, value in cell.device_params()}
-    activ   = activ_box(length, width, fingers)
-    outline = mos_bbox(cell.polarity, length, width, fingers)
-    stripes = mos_stripes(length, width, fingers)
-    pitch   = activ.width + DEVICE_GAP
+    layout = Plan(cell.name)
+    length = nm(cell.unit_length)
+    width  = nm(cell.unit_width)
+    pcell  = PCELLS[cell.polarity]
+    body   = cell.body()
 
-    ends    = [DUMMY] * cell.dummies
-    roles   = ends + cell.order() + ends
-    dummies = [DUMMY] * len(roles)
-    lower_y = -(width + ROW_GAP)
-    upper_y = width + ROW_GAP
-    bars: List[Rect] = []
+    ends  = [DUMMY] * cell.dummies
+    roles = ends + cell.order() + ends
 
-    # devices, bottom row first
-    for y, row in ((lower_y, dummies), (0, roles), (upper_y, dummies)):
-        for column, role in enumerate(row):
-            x = column * pitch
-            layout.devices.append(Device(pcell, dict(params), x, y, outline.moved(x, y)))
-            bars.append(gate_bar(layout, activ.moved(x, y), strap=role == DUMMY))
+    # devices, left to right
+    fingers = [cell.dummy_fingers() if role == DUMMY else cell.unit_fingers for role in roles]
+    activs: List[Rect] = []
+    bars:   List[Rect] = []
+    x = 0
+    for count in fingers:
+        params  = {key: (int(value) if key == "ng" else value) for key, value in cell.device_params(count)}
+        activ   = activ_box(length, width, count).moved(x, 0)
+        outline = mos_bbox(cell.polarity, length, width, count).moved(x, 0)
+        layout.devices.append(Device(pcell, params, x, 0, outline))
+        activs.append(activ)
+        bars.append(gate_bar(layout, activ))
+        x = activ.right + DEVICE_GAP
 
-    # buses centred on the active row, OUT below IN
-    lefts   = [column * pitch for column in range(len(roles))]
-    active  = [column for column, role in enumerate(roles) if role != DUMMY]
-    bottom  = width // 2 - BUS_WIDTH - BUS_SPACE // 2
+    # bus stack centred on the row
+    nets   = cell.buses()
+    height = len(nets) * BUS_WIDTH + (len(nets) - 1) * BUS_SPACE
+    bottom = width // 2 - height // 2
     bottom -= bottom % GRID
-    out_bus = Rect(lefts[active[0]], bottom, lefts[active[-1]] + activ.width, bottom + BUS_WIDTH)
-    in_bus  = out_bus.moved(0, BUS_WIDTH + BUS_SPACE)
+    bands  = {net: (bottom + number * (BUS_WIDTH + BUS_SPACE), bottom + number * (BUS_WIDTH + BUS_SPACE) + BUS_WIDTH)
+              for number, net in enumerate(nets)}
+    stack  = (bottom, bottom + height)
 
-    # contact columns of every row
-    for y in (lower_y, upper_y):
-        for x in lefts:
-            for stripe in stripes:
-                layout.add("Metal1", Rect(stripe.left + x, y, stripe.right + x, y + width + STRAP_BOTTOM))
+    # contact columns, gate straps and their drops
+    active = [column for column, role in enumerate(roles) if role != DUMMY]
+    straps: List[Tuple[str, Rect]] = []
     for column, role in enumerate(roles):
-        x = lefts[column]
-        for number, placed in enumerate(stripe.moved(x, 0) for stripe in stripes):
-            if role == DUMMY:
-                layout.add("Metal1", Rect(placed.left, RAIL_TOP, placed.right, width + STRAP_BOTTOM))
-            elif number % 2 == 0:
-                layout.add("Metal1", Rect(placed.left, RAIL_TOP, placed.right, placed.top))
+        activ   = activs[column]
+        stripes = [stripe.moved(activ.left, 0) for stripe in mos_stripes(length, width, fingers[column])]
+        if role == DUMMY:
+            for stripe in stripes:
+                layout.add("Metal1", Rect(stripe.left, RAIL_TOP, stripe.right, width + STRAP_BOTTOM))
+            continue
+
+        drain, gate, source = cell.terminals(role)
+        for number, stripe in enumerate(stripes):
+            net = source if number % 2 == 0 else drain
+            if net == body:
+                layout.add("Metal1", Rect(stripe.left, RAIL_TOP, stripe.right, stripe.top))
             else:
-                drain(layout, placed, in_bus if role == "IN" else out_bus, in_bus.union(out_bus))
+                straps.append((net, terminal_strap(layout, stripe, stack)))
 
-    # gate strap of the active units and its drops to the IN bus
-    layout.add("Metal1", Rect(lefts[active[0]], width + STRAP_BOTTOM,
-                              lefts[active[-1]] + activ.width, width + BAR_TOP))
-    for column in active[:-1]:
-        centre = lefts[column] + activ.width + DEVICE_GAP // 2
-        centre -= centre % GRID
-        drop = Rect(centre - VIA_PAD // 2, in_bus.bottom, centre + VIA_PAD // 2, width + BAR_TOP)
-        pad  = Rect(drop.left, in_bus.bottom, drop.right, in_bus.top)
-        layout.add("Metal1", drop)
-        layout.add("Metal2", pad)
-        via1_column(layout, Rect(drop.left, drop.bottom, drop.right, min(drop.top, pad.top)))
-        via2_column(layout, pad)
-    layout.add("Metal3", in_bus)
-    layout.add("Metal3", out_bus)
+        rank = active.index(column)
+        left_half = rank < len(active) // 2
+        straps.append((gate, gate_drop(layout, activs, column, left_half, width, stack)))
 
-    # rail strips under the active row and over the upper dummies
-    # The lower dummies' gate straps lie inside the first one.
-    row_left  = lefts[0]
-    row_right = lefts[-1] + activ.width
-    rails = [Rect(row_left, lower_y + width + STRAP_BOTTOM, row_right, RAIL_TOP),
-             Rect(row_left, upper_y + width + STRAP_BOTTOM, row_right, upper_y + width + BAR_TOP)]
-    for rail in rails:
-        layout.add("Metal1", rail)
+    # buses over the straps, a Via2 where a strap meets its own
+    span = (min(strap.left for _, strap in straps), max(strap.right for _, strap in straps))
+    buses = {net: Rect(span[0], low, span[1], high) for net, (low, high) in bands.items()}
+    for net, strap in straps:
+        bus = buses[net]
+        via2_column(layout, Rect(strap.left, bus.bottom, strap.right, bus.top))
+    for bus in buses.values():
+        layout.add("Metal3", bus)
+
+    # rail strip under the row
+    row_left, row_right = activs[0].left, activs[-1].right
+    rail = Rect(row_left, RAIL_TOP - RAIL_HEIGHT, row_right, RAIL_TOP)
+    layout.add("Metal1", rail)
 
     # pmos implant over every device and gate bar
     if cell.polarity == "pmos":
         layout.add("pSD", bounding([device.bbox for device in layout.devices] + bars))
 
-    # body ring, joined by both rail strips
+    # body ring, joined by the rail strip
     inner = layout.bbox().grown(RING_SPACE)
-    body  = tie_ring(layout, inner, RING_WIDTH, p_type=cell.polarity == "nmos")
+    ring  = tie_ring(layout, inner, RING_WIDTH, p_type=cell.polarity == "nmos")
     outer = inner.grown(RING_WIDTH)
-    for rail in rails:
-        layout.add("Metal1", Rect(outer.left, rail.bottom, outer.right, rail.top))
+    layout.add("Metal1", Rect(outer.left, rail.bottom, outer.right, rail.top))
     if cell.polarity == "pmos":
         layout.add("NWell", outer.grown(rules.NWELL_OVER_NTAP))
 
-    in_name, out_name, rail_name = ports(cell)
-    layout.pins += [Pin(in_name, "Metal3", in_bus), Pin(out_name, "Metal3", out_bus),
-                    Pin(rail_name, "Metal1", body)]
+    layout.pins += [Pin(net, "Metal3", bus) for net, bus in buses.items()]
+    layout.pins.append(Pin(body, "Metal1", ring))
     return layout.normalised()
 
 
 # ----------------------------------------------------------------------------
-# Gates and drains
+# Gates and terminals
 # ----------------------------------------------------------------------------
 
-def gate_bar(layout: Plan, activ: Rect, strap: bool) -> Rect:
-    """Poly bar over the Activ's top edge, contacted, joining every finger;
-    a dummy gets its own Metal1 strap, the active units share one."""
+def gate_bar(layout: Plan, activ: Rect) -> Rect:
+    """Poly bar over the Activ's top edge, contacted and strapped on Metal1,
+    joining every finger of the device."""
     bar = Rect(activ.left, activ.top + BAR_BOTTOM, activ.right, activ.top + BAR_TOP)
     layout.add("GatPoly", bar)
     for cut in cut_row(bar.left + POLY_OVER_CONT, bar.right - POLY_OVER_CONT, activ.top + BAR_CONT,
                        rules.CONT_SIZE, rules.CONT_SPACE):
         layout.add("Cont", cut)
-    if strap:
-        layout.add("Metal1", Rect(bar.left, activ.top + STRAP_BOTTOM, bar.right, bar.top))
+    layout.add("Metal1", Rect(bar.left, activ.top + STRAP_BOTTOM, bar.right, bar.top))
     return bar
 
 
-def drain(layout: Plan, stripe: Rect, bus: Rect, buses: Rect) -> None:
-    """Widened Metal1 with a Via1 column, and a Metal2 strap across both
-    buses, so that IN and OUT drains differ only in their Via2."""
+def gate_drop(layout: Plan, activs: List[Rect], column: int, left_half: bool, width: int,
+              stack: Tuple[int, int]) -> Rect:
+    """The gate strap carried into the gap beside the device, the left gap in
+    the row's left half and the right one in its right half, so that no two
+    units share a gap, and a Metal2 strap from there across the bus stack."""
+    activ  = activs[column]
+    other  = activs[column - 1] if left_half else activs[column + 1]
+    centre = (activ.left + other.right) // 2 if left_half else (activ.right + other.left) // 2
+    centre -= centre % GRID
+    pad    = Rect(centre - VIA_PAD // 2, width + STRAP_BOTTOM, centre + VIA_PAD // 2, width + BAR_TOP)
+    strap  = Rect(pad.left, min(pad.bottom, stack[0]), pad.right, max(pad.top, stack[1]))
+    layout.add("Metal1", Rect(min(pad.left, activ.left), pad.bottom, max(pad.right, activ.right), pad.top))
+    layout.add("Metal2", strap)
+    via1_column(layout, pad)
+    return strap
+
+
+def terminal_strap(layout: Plan, stripe: Rect, stack: Tuple[int, int]) -> Rect:
+    """Widened Metal1 with a Via1 column, and a Metal2 strap across the whole
+    stack, so that terminals of different nets differ only in their Via2."""
     centre = (stripe.left + stripe.right) // 2
     pad    = Rect(centre - DRAIN_PAD // 2, stripe.bottom, centre + DRAIN_PAD // 2, stripe.top)
-    strap  = Rect(centre - VIA_PAD // 2, min(pad.bottom, buses.bottom), centre + VIA_PAD // 2,
-                  max(pad.top, buses.top))
+    strap  = Rect(centre - VIA_PAD // 2, min(pad.bottom, stack[0]), centre + VIA_PAD // 2, max(pad.top, stack[1]))
     layout.add("Metal1", pad)
     layout.add("Metal2", strap)
     via1_column(layout, pad)
-    via2_column(layout, Rect(strap.left, bus.bottom, strap.right, bus.top))
+    return strap
 
 
 # ----------------------------------------------------------------------------
 # Limits of the drawing
 # ----------------------------------------------------------------------------
 
-def check(cell: MosMirror) -> None:
+def check(cell: MosGroup) -> None:
     """The PCell draws from w and l as given, so both must lie on the grid."""
     for field, value in (("unit_width", cell.unit_width), ("unit_length", cell.unit_length)):
         if not on_grid(value):

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from typing import Dict, List, Tuple
 
 from gavbias import kit
-from gavbias.cells.npn_array import NpnArray, ports
+from gavbias.cells.npn_array import NpnArray, NpnCore, ports
 from gavbias.draw import rules
 from gavbias.draw.plan import nm, Device, Pin, Plan, Rect
 from gavbias.draw.wiring import tie_ring, via1_row, via2_row, via_array
@@ -284,7 +284,7 @@ def bus_width(current: float, metal: str, least: int = rules.BUS_WIDTH) -> int:
     return max(least, int(-(-needed // 10)) * 10)
 
 
-def require_width(cell: NpnArray, what: str, width: int, share: float, metal: str) -> None:
+def require_width(cell: NpnArray | NpnCore, what: str, width: int, share: float, metal: str) -> None:
     """Refuse a finger current whose share, in finger currents, overloads a wire."""
     carried = width / 1000.0 * kit.METAL_MA_PER_UM[metal]
     if carried < cell.finger_current * share:
@@ -293,7 +293,7 @@ def require_width(cell: NpnArray, what: str, width: int, share: float, metal: st
                              f"on {metal} carries {carried:.4g} mA")
 
 
-def require_cuts(cell: NpnArray, what: str, cuts: int, share: float, via: str) -> None:
+def require_cuts(cell: NpnArray | NpnCore, what: str, cuts: int, share: float, via: str) -> None:
     """Refuse a finger current whose share, in finger currents, overloads a via group."""
     carried = cuts * kit.VIA_MA_PER_CUT[via]
     if carried < cell.finger_current * share:

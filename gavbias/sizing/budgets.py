@@ -280,27 +280,30 @@ LEF_SIZE = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", re.MULTILINE
 
 # Drawn primitives and how often the core places each.
 PLACED = {
-    "guard_ring_driver":      1,
-    "guard_ring_detector":    1,
-    "mos_mirror_pmos_k4":     1,
-    "mos_mirror_nmos_pair":   3,
-    "mos_mirror_pmos_pair":   2,
-    "cmim_array_cin":         1,
-    "cmim_array_cout":        1,
-    "cmim_array_cb":          1,
-    "cmim_array_cdet":        1,
-    "cmim_array_cs":          1,
-    "rppd_array_load":        1,
-    "rppd_array_detector":    1,
-    "rppd_array_feed":        1,
-    "rppd_array_termination": 1,
+    "guard_ring_driver":               1,
+    "guard_ring_detector":             1,
+    "guard_ring_reference":            1,
+    "mos_mirror_pmos_k4":              1,
+    "mos_mirror_nmos_k1":              3,
+    "mos_mirror_pmos_k1":              2,
+    "mos_mirror_pmos_follower_pair":   1,
+    "mos_mirror_pmos_follower_output": 1,
+    "mos_mirror_nmos_clamp":           1,
+    "mos_mirror_nmos_reference_pair":  1,
+    "cmim_array_cin":                  1,
+    "cmim_array_cout":                 1,
+    "cmim_array_cb":                   1,
+    "cmim_array_cdet":                 1,
+    "cmim_array_cs":                   1,
+    "rppd_array_load":                 1,
+    "rppd_array_detector":             1,
+    "rppd_array_feed":                 1,
+    "rppd_array_termination":          1,
 }
 
 # Parts not drawn yet, each estimated from a drawn cell of the same kind.
 ESTIMATED = {
     "follower Cc, 3.9 pF":                   ("cmim_array_cin", 3.9 / 6.0),
-    "reference core in its guard ring":      ("guard_ring_detector", 1.0),
-    "follower pair, output PMOS and clamp":  ("mos_mirror_pmos_k4", 4.0),
     "dividers and the reference rppd":       ("rppd_array_load", 0.5),
 }
 

@@ -1,23 +1,0 @@
-* mos_mirror_pmos_pair
-* written by the gavbias generator (python3 -m gavbias build), do not edit
-
-.subckt mos_mirror_pmos_pair IN OUT VDD
-XM1 IN IN VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-XM2 OUT IN VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-XM3 OUT IN VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-XM4 IN IN VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-XMD1 VDD VDD VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-XMD2 VDD VDD VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-XMD3 VDD VDD VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-XMD4 VDD VDD VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-XMD5 VDD VDD VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-XMD6 VDD VDD VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-XMD7 VDD VDD VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-XMD8 VDD VDD VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-XMD9 VDD VDD VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-XMD10 VDD VDD VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-XMD11 VDD VDD VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-XMD12 VDD VDD VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-XMD13 VDD VDD VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-XMD14 VDD VDD VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-.ends

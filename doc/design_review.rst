@@ -328,3 +328,78 @@ The drawn primitives were extracted once with wire resistance, outside the proje
      - Breaks npn_re_eff and gain_2g4 after extraction
      - The ballast of each finger is four strips of 20 um, turned side by side under the finger. Every terminal has a strap of Metal2 and Metal3 along its whole length with Via1 along it, the emitter drops onto a comb of the finger's straps, and the E straps rise to a Metal4 plate through Via2 and Via3 along their length. The wiring is sized for 1 mA a finger. signoff/primitives.toml extracts every cell with parasitics "rc". npn_re_eff is now 1.275 ohm at typ and 1.811 ohm at slow_hot, and wire resistance adds 0.12 ohm to the array. The hand sizing takes that as 0.99 ohm a finger, which brings its gain at slow_hot from 4.42 to 4.37 dB.
      - npn_re_eff at five corners with wire resistance in ``signoff run signoff/primitives.toml``. tests/test_npn_straps.py checks the straps on the drawn plan, with a strap one via pitch short and a missing strap that must fail. tests/test_npn_extracted.py compares the extracted npn_re_eff at typ with a hand calculation and the sizing's wiring with a fresh extraction. gain_2g4 on the extracted core waits for the ac bench, which is not written yet.
+
+9. Findings of the hand sizing
+==============================
+
+The hand sizing (``make sizing``) computed the plan at the five corners from the kit's model values before any simulation of the core. Its four findings are listed below. Where a row quotes a hand figure, it comes from ``make sizing`` on the commit that added the primitive forms of section 10, and the tests named are in tests/test_sizing.py unless the row names another file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix (or the reason for none)
+     - Test or run
+   * - HS1
+     - The plan gave the follower 0.9 MHz of unity gain without saying where it was taken. Referred to the set point, as the spikes measured it, that leaves 36.5 degrees of phase margin at fast_cold and -9 dBm by hand, where the loop gain is highest.
+     - Degrades settle_all and loop_overshoot
+     - The follower's unity gain from the set point is set for 45 degrees at the highest loop gain. By hand that is 0.651 MHz at typ (1.628 MHz at the pair's gates), 0.546 MHz at slow_hot and 0.813 MHz at fast_cold, with 45.0 degrees at fast_cold and -9 dBm and 65.5 to 71.4 degrees at -30 dBm. The slower follower costs settling at slow_hot, where the crossover at -30 dBm is 3.64 MHz.
+     - test_follower_unity_gives_the_target_margin_at_fast_cold and test_follower_speed_spread_between_slow_hot_and_fast_cold check the hand figures. The follower cell alone at five corners, the set-point step at fast_cold (WR2) and settle and settle_all at slow_hot are not built yet.
+   * - HS2
+     - With Rb shorted, CDET and the QDET input hold A at about 0.96, not 1, so the onset moves by 3.8 to 4.5 dB. At typ it moves only to -21.63 dBm, inside the window.
+     - Weakens a required fault
+     - None for the fault gate. The onset row still fails at fast_cold (-23.07 dBm) and slow_cold_low (-23.77 dBm), by 1.07 and 1.77 dB, and a row fails when any corner fails.
+     - test_dr2_rb_shorted_moves_the_cold_onset_below_the_window and test_dr2_hot_onsets_stay_inside_with_rb_shorted. The typ case is kept as a listed miss, test_dr2_rb_shorted_moves_the_typical_onset_below_the_window. The rb_short_onset fault at five corners waits for the core and its sweep bench, which are not built yet.
+   * - HS3
+     - Four times the QDET emitters load the detector input through Rb and lower A from 0.587 to 0.525 at typ. With QDET and its twin both scaled, the ratio at fast_hot_low falls to 2.535, 1.4 % above the limit, so that form fails no row.
+     - Changes a fault's figures
+     - None. The fault scales QDET alone, whose quiescent current of 2.8 IQ, or the floor's limit where that is lower, fails iq_quiescent and ratio_m5dbm whatever A is.
+     - test_dr3_quadrupled_qdet_fails_quiescent_and_ratio and test_dr3_quadrupled_qdet_and_twin_leave_every_row_inside. The detector_x4 fault at five corners waits for the core, which is not built yet.
+   * - HS4
+     - The drawn primitives as placed and the parts not drawn yet came to about 46800 um2 with 30 % for wiring, against the core_area stretch target of 40000 um2. The rppd arrays and the driver and detector in their guard rings take more than the plan's estimate.
+     - Misses the core_area stretch row
+     - The layout narrows each track to the current of its own stage, packs the cmim arrays against one another, and reports the area of each part. With the forms of section 10 drawn, the mirrors without their dummy rows and the driver strapped (section 8), the estimate is now about 45100 um2 with 30 % for wiring. Of the sum, 30144 um2 are drawn cells and 4561 um2 the follower's Cc and the dividers, which are still estimated.
+     - The core_area row and the floorplan table of the layout's datasheet. The layout is not built yet.
+
+10. Findings of the review of the next work items
+=================================================
+
+The work items that follow the hand sizing were reviewed once against the requirements and the plan, by reading, hand calculation and short timing decks. The five findings are listed below with the fix the plan took and, where it exists, the part of the project that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix (or the reason for none)
+     - Test or run
+   * - WR1
+     - The CI budget took its cost per time point from the loop spike, whose bias parts were behavioural. Timing decks with the plan's transistor count took 1.06 to 1.49 ms a point on the schematic, which with extraction puts the signoff run at 88 to 109 minutes on 2 cores. Each mirror also carried 14 to 16 dummy devices for 4 or 5 active ones, and every device is evaluated at every time point.
+     - Breaks the 60 minute CI limit once the core is extracted
+     - The core's first bench measures the cost per point before more benches are added, and the simulated device count is cut first. Every mos_mirror cell now carries one dummy at each end of its row in place of a ring of dummies. The k = 4 mirror went from 21 devices to 7 and each 1:1 mirror from 18 to 6. The new pairs carry 6 devices, the single devices 3 and the 1:8 reference core 9 npn13G2 with no dummy.
+     - tests/test_mos_mirror_plan.py counts the units and the end dummies of every mos_mirror cell by hand, and tests/test_primitive_netlists.py the devices of each netlist. The timed run of the core and the rebuilt budget wait for the core schematic, which is not built yet.
+   * - WR2
+     - A current step into VBIAS moves the plant while the set point stays, so the loop returns the driver current to within 1/(1 + L0) of its old value. At fast_cold and -9 dBm L0 is about 1600, and an overshoot over the final change reads near 10^5 % at any phase margin.
+     - Leaves HS1 without a test that can pass
+     - HS1's check steps the set point with a current step of about 1 % of IREF into the replica node, which moves the driver current by M times the step, and its overshoot is judged against that change. DR4's pulse on VBIAS is judged only on its decay.
+     - The set-point step at fast_cold with -9 dBm settled, on the schematic and outside CI, is not built yet.
+   * - WR3
+     - The follower's input pair and its common-source output, the reference's op-amp pair, the floor clamp and the reference's 1:8 core are not mirrors, so the mos_mirror primitive as first drawn could not hold them, and the items allowed bare kit devices in a core that must be built only from the primitives.
+     - Breaks the core's construction rule
+     - mos_mirror gained a matched pair with separate gates and drains and a common source, and a single multi-finger device with its own gate, drain, source and body. npn_array gained the reference core, one unit centred among eight in a 3 by 3 array with no ballast. The instances the core needs are cells of the library (the datasheet "gavbias primitive library", sections 2 and 4).
+     - ``signoff run signoff/primitives.toml`` signs off every new cell with DRC, LVS, extraction with wire resistance and its LEF. tests/test_mos_mirror_plan.py and tests/test_npn_core.py check the centroids from the drawn plan, with a deliberate-test-bug patch that swaps two units and must move them apart. The test that every netlist of the core holds only primitive subcircuits waits for the core's cells, which are not built yet.
+   * - WR4
+     - ID0 into QDREF and the follower's first-stage tail are sourced from VDD, which an NMOS output cannot do, and the ID0 path's ratio error reaches IQ multiplied by g, a term the budget left out.
+     - Blocks the reference cell as written and adds an unbudgeted error
+     - Sourced currents are PMOS copies of the core's own PMOS sources, and sinks are NMOS mirrors. The budget of the architecture, section 5.1, gained the ID0 ratio.
+     - The reference alone at five corners, each output against the hand sizing, and iq_quiescent at fast_hot_low. The reference cell is not built yet.
+   * - WR5
+     - With Rb shorted the onset lies at -23.07 dBm at fast_cold and -23.77 dBm at slow_cold_low, inside the sweep's old step from -26 to -22 dBm, so a linear interpolation read 0.42 and 0.50 dB of margin too much.
+     - Misstates the fault's onset by up to 0.5 dB
+     - The sweep holds the 1 dB grid from -26 to -8 dBm, as the onset's definition asks.
+     - The rb_short_onset fault at five corners, each corner's onset printed. The sweep bench is not written yet.

@@ -7,28 +7,34 @@ gavbias primitive library
 
 The primitives are the only building blocks of gavbias_core. Each is a cell module of the generator with a parameter dataclass, drawn under ``klayout -zz`` from the kit's SG13_dev PCells, and written as its own SPICE, GDS and LEF in build/CELL/. The instances below are built by ``make`` from gavbias/cells/instances.toml.
 
-The table lists the cells built so far, with the sizes that the signoff run ``signoff run signoff/primitives.toml`` reported on the commit that turned the driver's ballast.
+The table lists the cells built so far, with the sizes in their LEF views. The signoff run ``signoff run signoff/primitives.toml`` on the commit that added the pair, single and centred forms gave the same areas.
 
-======================  ==========  ========================================================  ===================
-Cell                    Primitive   Contents                                                  Size
-======================  ==========  ========================================================  ===================
-npn_array_driver        npn_array   8 fingers of Nx 4, 2.5 ohm ballast per finger             101.26 by 44.45 um
-npn_array_detector      npn_array   QDET and QDREF, 4 fingers of Nx 1 each, interleaved       56.86 by 27.65 um
-guard_ring_driver       guard_ring  npn_array_driver inside its guard ring                    108.9 by 52.09 um
-guard_ring_detector     guard_ring  npn_array_detector inside its guard ring                  64.5 by 35.29 um
-mos_mirror_pmos_k4      mos_mirror  PMOS 1:4, detector load and inverting stage output        31.86 by 12.49 um
-mos_mirror_nmos_pair    mos_mirror  NMOS 1:1, two units a side                                26.62 by 11.8 um
-mos_mirror_pmos_pair    mos_mirror  PMOS 1:1, two units a side                                27.8 by 12.49 um
-cmim_array_cin          cmim_array  CIN, 6 pF, 2 by 2 units of 31.57 um                        64.94 by 64.94 um
-cmim_array_cout         cmim_array  COUT, 10 pF, 3 by 2 units of 33.28 um                      102.24 by 68.36 um
-cmim_array_cb           cmim_array  Cb, 2 pF, 2 by 2 units of 18.2 um                          38.2 by 38.2 um
-cmim_array_cdet         cmim_array  CDET, 0.5 pF, 2 by 2 units of 9.08 um                      19.96 by 19.96 um
-cmim_array_cs           cmim_array  CS, 0.2 pF, 2 by 1 units of 8.11 um in a dummy ring       39.04 by 29.13 um
-rppd_array_load         rppd_array  RL, RREP and RS, one matched set of 660 ohm units         110.66 by 32.89 um
-rppd_array_detector     rppd_array  Rb and RSH, 667 ohm and 1 kohm of 333.5 ohm units          23.66 by 17.175 um
-rppd_array_feed         rppd_array  RFEED, 500 ohm                                            11.66 by 13.255 um
-rppd_array_termination  rppd_array  input termination, four 200 ohm units in parallel         20.66 by 14.95 um
-======================  ==========  ========================================================  ===================
+===============================  ==========  ===================================================  ===================
+Cell                             Primitive   Contents                                             Size
+===============================  ==========  ===================================================  ===================
+npn_array_driver                 npn_array   8 fingers of Nx 4, 2.5 ohm ballast per finger        101.26 by 44.45 um
+npn_array_detector               npn_array   QDET and QDREF, 4 fingers of Nx 1 each, interleaved  56.86 by 27.65 um
+npn_array_reference              npn_array   reference core, one Nx 1 unit centred among eight    REFERENCE_SIZE
+guard_ring_driver                guard_ring  npn_array_driver inside its guard ring               108.9 by 52.09 um
+guard_ring_detector              guard_ring  npn_array_detector inside its guard ring             64.5 by 35.29 um
+guard_ring_reference             guard_ring  npn_array_reference inside its guard ring            RING_SIZE
+mos_mirror_pmos_k4               mos_mirror  PMOS 1:4, detector load and inverting stage output   31.86 by 7.06 um
+mos_mirror_nmos_k1               mos_mirror  NMOS 1:1, two units a side                           26.62 by 6.5 um
+mos_mirror_pmos_k1               mos_mirror  PMOS 1:1, two units a side                           27.8 by 7.06 um
+mos_mirror_pmos_follower_pair    mos_mirror  follower input pair, PMOS 3.5/0.5 um a side          16.52 by 8.42 um
+mos_mirror_pmos_follower_output  mos_mirror  follower output stage, PMOS 100/0.5 um               17.9 by 15.06 um
+mos_mirror_nmos_clamp            mos_mirror  set-point floor clamp, NMOS 40/0.5 um                14.96 by 9.5 um
+mos_mirror_nmos_reference_pair   mos_mirror  reference op-amp input pair, NMOS 8/4 um a side      36.34 by 8.5 um
+cmim_array_cin                   cmim_array  CIN, 6 pF, 2 by 2 units of 31.57 um                  64.94 by 64.94 um
+cmim_array_cout                  cmim_array  COUT, 10 pF, 3 by 2 units of 33.28 um                102.24 by 68.36 um
+cmim_array_cb                    cmim_array  Cb, 2 pF, 2 by 2 units of 18.2 um                    38.2 by 38.2 um
+cmim_array_cdet                  cmim_array  CDET, 0.5 pF, 2 by 2 units of 9.08 um                19.96 by 19.96 um
+cmim_array_cs                    cmim_array  CS, 0.2 pF, 2 by 1 units of 8.11 um in a dummy ring  39.04 by 29.13 um
+rppd_array_load                  rppd_array  RL, RREP and RS, one matched set of 660 ohm units    110.66 by 32.89 um
+rppd_array_detector              rppd_array  Rb and RSH, 667 ohm and 1 kohm of 333.5 ohm units    23.66 by 17.175 um
+rppd_array_feed                  rppd_array  RFEED, 500 ohm                                       11.66 by 13.255 um
+rppd_array_termination           rppd_array  input termination, four 200 ohm units in parallel    20.66 by 14.95 um
+===============================  ==========  ===================================================  ===================
 
 2. npn_array
 ============
@@ -62,6 +68,40 @@ E      Metal4  plate over the far ends of the emitter ballasts
 VSS    Metal1  ptap ring, substrate of every device
 =====  ======  ================================================
 
+2.1 Reference core
+------------------
+
+The centred form holds the reference's delta-Vbe core. Nine npn13G2 units of equal Nx stand in a 3 by 3 square. The middle unit is the first device and the eight around it the second, so both devices share one centroid in x and in y, and the area ratio is 8. The field draws a bandgap core without emitter ballast, and so does this form: each emitter goes straight to the shared E net. npn_array_reference has units of Nx 1 and is sized for 20 uA a unit, against about 16 uA in a branch of the core at fast_hot_low.
+
+The units abut along x at the row form's pitch, and the rows stand 4.2 um further apart than the outline's height. Above each row lie its collector bands and below it its base bands, all on Metal2 and those of the second device nearest to the row. The second device's collector bands reach a link on the left of the square and its base bands a link on the right. The middle unit's Metal1 stubs pass under the second device's bands of the middle row to short bands of their own, which carry the C1 and B1 pins and have free Metal3 above them. Each emitter rises through Via2 to a Metal3 band over its row, and a Metal3 link on the right joins the three bands as the E pin. A ptap ring closes around the square. The form has no dummy units.
+
+The cell has the ports below.
+
+=====  ======  ===================================================
+Port   Metal   Function
+=====  ======  ===================================================
+C1     Metal2  collector of the middle unit
+B1     Metal2  base of the middle unit
+C2     Metal2  collectors of the eight units, on the left link
+B2     Metal2  bases of the eight units, on the right link
+E      Metal3  emitters of all nine units, on the right link
+VSS    Metal1  ptap ring, substrate of every unit
+=====  ======  ===================================================
+
+npn_array_reference is 26.96 by 35.39 um (954 um2) and guard_ring_reference 34.6 by 43.03 um (1489 um2). The bench benches/refcore.sp forces 8 uA into each device, diode-connected, and prints the difference of the two Vbe. On the extracted core it agrees with nf VT ln 8 (nf of 1.018) within 0.9 % at typ, as the table below shows. The figures come from ``signoff sim signoff/primitives.toml refcore`` at each corner on the commit that added the form. No row of the specification uses this bench, so ``signoff run`` does not run it.
+
+===============  ==========  ==========  ==========
+Corner           dvbe_mv     nf VT ln 8  Difference
+===============  ==========  ==========  ==========
+typ              55.24 mV    54.75 mV    +0.9 %
+slow_hot         66.58 mV    65.33 mV    +1.9 %
+fast_cold        42.42 mV    42.53 mV    -0.3 %
+slow_cold_low    42.54 mV    42.53 mV    0.0 %
+fast_hot_low     66.47 mV    65.33 mV    +1.7 %
+===============  ==========  ==========  ==========
+
+The hand column keeps nf at its value at 27 C. By hand, the model's temperature coefficient of nf, 1.5e-4/K, accounts for about 0.9 % of the difference at 85 C. tests/test_npn_core.py compares the extracted figure at typ with the hand value within 2 %, which still refuses a core of ratio 4 or 16 and one with its devices exchanged. Magic extracts no resistance in wires that end on an npn13G2, so this cell's extraction with wire resistance carries capacitance alone. At these currents the missing drop is well under 0.1 mV.
+
 3. guard_ring
 =============
 
@@ -70,24 +110,58 @@ A guard ring cell holds one array at its centre. Around the array lies a contact
 A guard ring without an array inside has no device to compare in LVS, which signoff refuses. Each guard ring instance therefore holds the array that it is sized for, and make draws the array first and merges its GDS into the ring.
 
 4. mos_mirror
-============
+=============
 
-A mirror is built from equal units, each one kit PCell of sg13_lv_nmos or sg13_lv_pmos with the same finger width, length and finger count. The input side has one or more diode-connected units and the output side k times as many. The units stand in one row in a mirror-symmetric order, so both sides share one centroid. The k = 4 mirror is ordered OUT OUT IN OUT OUT, and the pairs IN OUT OUT IN.
+A MOS cell is built from equal units, each one kit PCell of sg13_lv_nmos or sg13_lv_pmos with the same finger width, length and finger count. It has three forms, named by the form key of its row in the instance table. The units of every form stand in one row with a dummy at each end, and nothing else.
 
-Dummy units surround the active units on every side. The active row carries dummies at both ends, and a full row of dummies lies above it and below it. Every dummy has gate, source and drain on the rail, so LVS drops it. The fingers of each unit are joined by a contacted poly bar above the Activ. Each drain column rises through a Via1 column to a Metal2 strap that crosses both Metal3 buses over the active row. IN and OUT drains differ only in the Via2 that lands on their own bus, so both sides see the same drain wiring. Sources fall on Metal1 to a rail strip under the active row. A PMOS mirror sits in one NWell with an ntap ring on VDD. An NMOS mirror has a ptap ring on VSS, which is its substrate contact.
+========  ==================================================  ==========================================
+Form      Devices                                             Used for
+========  ==================================================  ==========================================
+mirror    an input side of diode-connected units and an       current mirrors of the reference, the
+          output side of k times as many                      inverting stage and the follower
+pair      two equal devices with separate gates and drains    input pairs of the follower and of the
+          and one common source                               reference's op-amp
+single    one device of many fingers, with its own gate,      the follower's output stage and the
+          drain, source and body                              floor clamp
+========  ==================================================  ==========================================
 
-The cell has the ports below.
+In the mirror and the pair the units of both devices stand in a mirror-symmetric order, so both share one centroid. The k = 4 mirror is ordered OUT OUT IN OUT OUT, the 1:1 mirrors IN OUT OUT IN and the pairs A B B A. A pair needs an even number of units a side. The single form is one PCell of up to 16 fingers, and its two dummies have one finger each.
 
-=====  ======  ====================================================
-Port   Metal   Function
-=====  ======  ====================================================
-IN     Metal3  input drain and every active gate
-OUT    Metal3  output drain
-VDD    Metal1  sources and NWell of a PMOS mirror, on the ntap ring
-VSS    Metal1  sources and substrate of an NMOS mirror, on the ptap ring
-=====  ======  ====================================================
+The fingers of each unit are joined by a contacted poly bar above the Activ, strapped on Metal1. A stack of Metal3 buses, one for each net that the units reach, lies over the row. Each drain and source column rises through a Via1 column to a Metal2 strap that crosses the whole stack, and each gate strap is carried into the gap beside its unit, where a Metal2 strap crosses the stack as well. Units of the left half take the gap on their left and units of the right half the gap on their right, so no two units share a gap. Terminals of different nets thus differ only in the Via2 that lands on their own bus, and both devices of a pair see the same wiring. Every dummy has gate, source and drain on the body, so LVS drops it. Sources on the body, those of a mirror, and the dummies fall on Metal1 to a rail strip under the row. A PMOS cell sits in one NWell with an ntap ring, and an NMOS cell has a ptap ring, which is its substrate contact.
 
-The three instances use units of two 2 um fingers at 1 um length. In the mirror bench of section 7.2, at 9 uA, the PMOS unit has a source-gate voltage of 0.51 to 0.63 V over the five corners, which leaves the detector about 0.45 V of collector headroom at 1.08 V. The drawing refuses fingers narrower than 0.3 um, where the PCell changes its contact columns.
+Until this change a full row of dummies also lay above and below the active row, 16 dummies for the 5 units of the k = 4 mirror and 14 for the 4 units of each 1:1 mirror. Every device in a netlist is evaluated at every time point of a transient, so the core's cost would have carried them all (the datasheet "gavbias design review", WR1). A dummy at each row end still gives every active unit a neighbour on both sides.
+
+The ports of each form are given below. The body net of a mirror and a pair is the rail, VDD for PMOS and VSS for NMOS. The single form brings it out as B, which the core ties to VDD for PMOS and to VSS for NMOS, because only VSS may tap the substrate.
+
+======  ==========  ======  ===============================================================
+Form    Port        Metal   Function
+======  ==========  ======  ===============================================================
+mirror  IN          Metal3  input drain and every active gate
+mirror  OUT         Metal3  output drain
+pair    D1, D2      Metal3  drains of devices A and B
+pair    G1, G2      Metal3  gates of devices A and B
+pair    S           Metal3  common source
+single  D, G, S     Metal3  drain, gate and source
+single  B           Metal1  body, on the ntap or ptap ring, with the dummies
+all     VDD or VSS  Metal1  body of a PMOS or NMOS mirror or pair, on its ring, with the
+                            dummies and a mirror's sources
+======  ==========  ======  ===============================================================
+
+The instances take their sizes as below. The three mirrors keep units of two 2 um fingers at 1 um length. In the mirror bench of section 7.2, at 9 uA, the PMOS unit has a source-gate voltage of 0.51 to 0.63 V over the five corners, which leaves the detector about 0.45 V of collector headroom at 1.08 V. The follower's input pair is 3.5/0.5 um a side and its output stage ten fingers of 10/0.5 um, as in the follower spike (gavbias architecture, section 4.1). The input pair stays small, because its gates load the divider. Neither the plan nor the hand sizing sizes the floor clamp or the reference's op-amp pair, so both were chosen here. The clamp is eight fingers of 5/0.5 um, about 40 um of width for the current of the cold corners at full drive, which the architecture puts at 18 to 23 times what a whole boost needs. The op-amp pair is 8/4 um a side, 32 um2 of gate, because its offset goes straight into the core's delta-Vbe of about 54 mV. With the kit's mismatch of 3.9 mV um for the NMOS threshold that is about 1.0 mV of offset for one sigma, or 1.8 % of the reference current.
+
+===============================  ======  =======================  =======================  =====  =======
+Cell                             Form    Devices                  Unit                     Units  Dummies
+===============================  ======  =======================  =======================  =====  =======
+mos_mirror_pmos_k4               mirror  PMOS 1:4                 2 fingers of 2/1 um      5      2
+mos_mirror_nmos_k1               mirror  NMOS 1:1                 2 fingers of 2/1 um      4      2
+mos_mirror_pmos_k1               mirror  PMOS 1:1                 2 fingers of 2/1 um      4      2
+mos_mirror_pmos_follower_pair    pair    PMOS, 3.5/0.5 um a side  1 finger of 1.75/0.5 um  4      2
+mos_mirror_nmos_reference_pair   pair    NMOS, 8/4 um a side      1 finger of 4/4 um       4      2
+mos_mirror_pmos_follower_output  single  PMOS, 100/0.5 um         10 fingers of 10/0.5 um  1      2
+mos_mirror_nmos_clamp            single  NMOS, 40/0.5 um          8 fingers of 5/0.5 um    1      2
+===============================  ======  =======================  =======================  =====  =======
+
+The drawing refuses fingers narrower than 0.3 um, where the PCell changes its contact columns, and a width or length off the 5 nm grid.
 
 5. cmim_array
 =============
@@ -139,6 +213,7 @@ npn_re_eff          benches/npn.sp      npn_array_driver          Vbe at 1.0 and
 mirror_ratio_err    benches/mirror.sp   mos_mirror_pmos_k4        9 uA into IN, OUT held at the voltage of IN
 rppd_match_err      benches/rppd.sp     rppd_array_load           RL at 1.46 mA, RREP and RS at 29.2 uA
 cmim_cin            benches/cmim.sp     cmim_array_cin            admittance at 2.4 GHz, MINUS on ground
+none, printed only  benches/refcore.sp  npn_array_reference       8 uA into each diode-connected device
 ==================  ==================  ========================  ==============================================
 
 Each bench was also run on an ideal stand-in with a known answer (a 2 ohm emitter resistance, a 1:4.1 mirror, RREP 1.2 % high, and 6 pF with 0.1 ohm in series), and read back that answer. These runs are part of the tests.
@@ -148,7 +223,7 @@ Each bench was also run on an ideal stand-in with a known answer (a 2 ohm emitte
 
 The npn_re_eff row of the specification is measured by benches/npn.sp on the extracted driver array. The collector is held at the corner's supply, the base is swept, and the base voltage is read where the collector current crosses 1.0 and 2.0 mA. The figure is the difference less nf VT ln 2, with nf of 1.018 and VT at the run temperature, over 1 mA.
 
-Every cell is extracted with wire resistance (parasitics "rc"). Magic's resistance extraction ran on all sixteen cells, so none is left at "c". The table gives npn_re_eff before and after the ballast was turned and strapped, each with and without wire resistance. The specification's limit is 2.5 ohm or less at every corner.
+Every cell is extracted with wire resistance (parasitics "rc"). Magic's resistance extraction ran on all 22 cells, so none is left at "c". The table gives npn_re_eff before and after the ballast was turned and strapped, each with and without wire resistance. The specification's limit is 2.5 ohm or less at every corner.
 
 ===============  ==============  ==============  ==============  ==============
 Corner           Before, "c"     Before, "rc"    After, "c"      After, "rc"
@@ -173,16 +248,16 @@ The detector pair is not characterised by a row of its own. Its matching is judg
 7.2 Mirror, resistor set and CIN
 --------------------------------
 
-The table gives the figures of the signoff run ``signoff run signoff/primitives.toml`` and of ``signoff sim`` on the same extracted cells, with wire resistance, on the commit that turned the driver's ballast. The specification's limits are -3 to 3 % for the mirror, -1 to 1 % for the resistor set, and 5.28 to 6.72 pF for CIN.
+The table gives the figures of the signoff run ``signoff run signoff/primitives.toml`` and of ``signoff sim`` on the same extracted cells, with wire resistance. The mirror's columns come from the commit that added the pair, single and centred forms, which redrew the mirror with a dummy at each row end, and the other columns from the commit that turned the driver's ballast. The runs on both commits gave the same figures for the resistor set and CIN. The specification's limits are -3 to 3 % for the mirror, -1 to 1 % for the resistor set, and 5.28 to 6.72 pF for CIN.
 
 ===============  =================  ============  ===============  ==========  ============
 Corner           mirror_ratio_err   PMOS Vsg      rppd_match_err   RL          cmim_cin
 ===============  =================  ============  ===============  ==========  ============
-typ              0.0084 %           0.574 V       -0.097 %         164.91 ohm  6.018 pF
-slow_hot         0.0077 %           0.609 V       -0.088 %         181.94 ohm  6.617 pF
-fast_cold        0.0096 %           0.530 V       -0.108 %         148.51 ohm  5.418 pF
-slow_cold_low    0.0099 %           0.628 V       -0.090 %         179.29 ohm  6.614 pF
-fast_hot_low     0.0070 %           0.505 V       -0.107 %         150.51 ohm  5.421 pF
+typ              0.0086 %           0.574 V       -0.097 %         164.91 ohm  6.018 pF
+slow_hot         0.0079 %           0.609 V       -0.088 %         181.94 ohm  6.617 pF
+fast_cold        0.0098 %           0.530 V       -0.108 %         148.51 ohm  5.418 pF
+slow_cold_low    0.0101 %           0.628 V       -0.090 %         179.29 ohm  6.614 pF
+fast_hot_low     0.0072 %           0.505 V       -0.107 %         150.51 ohm  5.421 pF
 ===============  =================  ============  ===============  ==========  ============
 
 With equal drain voltages and equal units, the mirror's ratio is set by the unit count alone, and the bench reads 4 within 0.01 %. The design's own check of the k = 4 mirror at 4.4 uA in and 17.5 uA out, at the drain voltages of the inverting stage, belongs to the core and is not run here.

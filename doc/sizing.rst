@@ -120,7 +120,7 @@ The crossover spreads 3.6 times from slow_hot at -30 dBm to fast_cold at -9 dBm.
 
 The bias current at -30 dBm is 138.8 to 181.9 uA, the most at fast_hot_low, against the stretch target of 200 uA. At -5 dBm it rises to 388 to 643 uA, because IREF and k IDET follow the law and the boost adds 40 uA to the follower. These figures take the driver's base current unsaturated. The loop spike saw 46 to 76 uA of base current in saturation at -5 dBm, which they leave out.
 
-The drawn primitives, placed as the core needs them, take 28694 um2, and the parts not drawn yet are estimated at 8429 um2. With 30 % for wiring and spacing the core comes to about 48300 um2, over the stretch target of 40000 um2. The rppd arrays and COUT are larger than the plan's estimate, and the driver array grew by 782 um2 when its ballast was strapped and its collector bus widened for 8 mA (the datasheet "gavbias primitive library", section 7.1).
+The drawn primitives, placed as the core needs them, take 30144 um2, and the parts not drawn yet, the follower's Cc and the dividers with the reference's rppd, are estimated at 4561 um2. With 30 % for wiring and spacing the core comes to about 45100 um2, over the stretch target of 40000 um2. These are the figures of ``make sizing`` on the commit that added the pair, single and centred forms. The reference core in its guard ring, the follower's pair and output stage, the floor clamp and the reference's op-amp pair are drawn now, and their drawn areas replace the earlier estimates. The mirrors lost their rows of dummies in the same change. The rppd arrays and COUT are larger than the plan's estimate, and the driver array grew by 782 um2 when its ballast was strapped and its collector bus widened for 8 mA (the datasheet "gavbias primitive library", section 7.1).
 
 8. Checks
 =========

@@ -1,6 +1,6 @@
 # gavbias-layoutkit
 
-gavbias-layoutkit is the typed Python generator of gavbias_core, a 2.4 GHz driver stage on IHP SG13G2 whose bias follows the input envelope. For each cell it writes the SPICE netlist, the GDS drawn with the kit's SG13_dev PCells, and the LEF abstract. The primitive library holds the npn13G2 arrays, their guard rings, the MOS mirrors, the cap_cmim arrays and the rppd arrays, which the datasheet "gavbias primitive library" describes.
+gavbias-layoutkit is the typed Python generator of gavbias_core, a 2.4 GHz driver stage on IHP SG13G2 whose bias follows the input envelope. For each cell it writes the SPICE netlist, the GDS drawn with the kit's SG13_dev PCells, and the LEF abstract. The primitive library holds the npn13G2 arrays and the reference core, their guard rings, the MOS mirrors, pairs and single devices, the cap_cmim arrays and the rppd arrays, which the datasheet "gavbias primitive library" describes.
 
 ## 1. Building and testing
 

@@ -367,7 +367,7 @@ The hand sizing (``make sizing``) computed the plan at the five corners from the
 10. Findings of the review of the next work items
 =================================================
 
-The work items that follow the hand sizing were reviewed once against the requirements and the plan, by reading, hand calculation and short timing decks. The five findings are listed below with the fix the plan took and, where it exists, the part of the project that holds it.
+The findings WR1 to WR5 were raised on the work items that follow the hand sizing, by reading them against the requirements and the plan, by hand calculation and with short timing decks. They are listed below with the fix the plan took and, where it exists, the part of the project that holds it.
 
 .. list-table::
    :header-rows: 1

@@ -118,6 +118,26 @@ def test_swapped_units_move_the_centroids(table: registry.Table, tmp_path: Path)
         assert first != second, name
 
 
+@pytest.mark.parametrize("name", TWO_DEVICE)
+def test_gate_drops_lie_mirror_symmetric(table: registry.Table, name: str) -> None:
+    cell  = groups(table)[name]
+    roles = [drawing.DUMMY] * cell.dummies + cell.order() + [drawing.DUMMY] * cell.dummies
+    gaps  = drawing.gate_gaps(cell, roles)
+    assert sorted(column for _, columns in gaps.values() for column in columns) == \
+        [column for column, role in enumerate(roles) if role != drawing.DUMMY]
+    assert {len(roles) - gap for gap in gaps} == set(gaps)
+
+
+@pytest.mark.parametrize("name", ["mos_mirror_pmos_follower_pair", "mos_mirror_nmos_reference_pair"])
+def test_pair_gates_stay_clear_of_the_other_side(table: registry.Table, name: str) -> None:
+    cell  = groups(table)[name]
+    roles = [drawing.DUMMY] * cell.dummies + cell.order() + [drawing.DUMMY] * cell.dummies
+    sides = {"G1": "A", "G2": "B"}
+    for gap, (gate, _) in drawing.gate_gaps(cell, roles).items():
+        beside = {roles[gap - 1], roles[gap]} - {drawing.DUMMY}
+        assert beside == {sides[gate]}, f"{gate} drops between {roles[gap - 1]} and {roles[gap]}"
+
+
 # ----------------------------------------------------------------------------
 # Sizes and counts
 # ----------------------------------------------------------------------------

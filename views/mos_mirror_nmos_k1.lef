@@ -22,7 +22,7 @@ MACRO mos_mirror_nmos_k1
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 5.045 2.550 21.575 3.150 ;
+        RECT 7.075 2.550 19.545 3.150 ;
     END
   END IN
   PIN OUT
@@ -30,7 +30,7 @@ MACRO mos_mirror_nmos_k1
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 5.045 3.550 21.575 4.150 ;
+        RECT 7.075 3.550 19.545 4.150 ;
     END
   END OUT
   OBS
@@ -43,19 +43,18 @@ MACRO mos_mirror_nmos_k1
         RECT 1.700 2.170 1.860 4.550 ;
         RECT 3.080 2.170 3.240 4.550 ;
         RECT 4.460 2.170 4.620 4.550 ;
-        RECT 5.045 4.550 8.750 4.870 ;
+        RECT 5.690 4.550 9.395 4.870 ;
         RECT 5.760 2.170 5.920 4.350 ;
         RECT 7.065 2.350 7.375 4.350 ;
         RECT 8.520 2.170 8.680 4.350 ;
-        RECT 9.105 4.550 12.810 4.870 ;
+        RECT 9.750 4.550 16.870 4.870 ;
         RECT 9.820 2.170 9.980 4.350 ;
         RECT 11.125 2.350 11.435 4.350 ;
         RECT 12.580 2.170 12.740 4.350 ;
-        RECT 13.810 4.550 17.515 4.870 ;
         RECT 13.880 2.170 14.040 4.350 ;
         RECT 15.185 2.350 15.495 4.350 ;
         RECT 16.640 2.170 16.800 4.350 ;
-        RECT 17.870 4.550 21.575 4.870 ;
+        RECT 17.225 4.550 20.930 4.870 ;
         RECT 17.940 2.170 18.100 4.350 ;
         RECT 19.245 2.350 19.555 4.350 ;
         RECT 20.700 2.170 20.860 4.350 ;
@@ -65,14 +64,13 @@ MACRO mos_mirror_nmos_k1
         RECT 24.760 2.170 24.920 4.550 ;
         RECT 25.990 0.630 26.590 6.470 ;
       LAYER Metal2 ;
-        RECT 5.045 2.550 5.335 4.870 ;
         RECT 7.075 2.350 7.365 4.350 ;
         RECT 9.105 2.550 9.395 4.870 ;
         RECT 11.135 2.350 11.425 4.350 ;
+        RECT 13.165 2.550 13.455 4.870 ;
         RECT 15.195 2.350 15.485 4.350 ;
         RECT 17.225 2.550 17.515 4.870 ;
         RECT 19.255 2.350 19.545 4.350 ;
-        RECT 21.285 2.550 21.575 4.870 ;
   END
 END mos_mirror_nmos_k1
 

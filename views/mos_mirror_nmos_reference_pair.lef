@@ -69,11 +69,10 @@ MACRO mos_mirror_nmos_reference_pair
         RECT 6.665 6.550 11.990 6.870 ;
         RECT 7.305 2.350 7.615 6.350 ;
         RECT 11.685 2.350 11.995 6.350 ;
-        RECT 12.345 6.550 17.670 6.870 ;
         RECT 12.985 2.350 13.295 6.350 ;
+        RECT 12.990 6.550 23.350 6.870 ;
         RECT 17.365 2.350 17.675 6.350 ;
         RECT 18.665 2.350 18.975 6.350 ;
-        RECT 18.670 6.550 23.995 6.870 ;
         RECT 23.045 2.350 23.355 6.350 ;
         RECT 24.345 2.350 24.655 6.350 ;
         RECT 24.350 6.550 29.675 6.870 ;
@@ -86,12 +85,11 @@ MACRO mos_mirror_nmos_reference_pair
         RECT 6.665 2.050 6.955 6.870 ;
         RECT 7.315 2.050 7.605 6.650 ;
         RECT 11.695 2.050 11.985 6.650 ;
-        RECT 12.345 2.050 12.635 6.870 ;
         RECT 12.995 2.050 13.285 6.650 ;
         RECT 17.375 2.050 17.665 6.650 ;
+        RECT 18.025 2.050 18.315 6.870 ;
         RECT 18.675 2.050 18.965 6.650 ;
         RECT 23.055 2.050 23.345 6.650 ;
-        RECT 23.705 2.050 23.995 6.870 ;
         RECT 24.355 2.050 24.645 6.650 ;
         RECT 28.735 2.050 29.025 6.650 ;
         RECT 29.385 2.050 29.675 6.870 ;

@@ -69,11 +69,10 @@ MACRO mos_mirror_pmos_follower_pair
         RECT 3.755 5.285 5.580 5.605 ;
         RECT 4.395 3.335 4.705 5.085 ;
         RECT 5.275 3.335 5.585 5.085 ;
-        RECT 5.935 5.285 7.760 5.605 ;
         RECT 6.575 3.335 6.885 5.085 ;
+        RECT 6.580 5.285 9.940 5.605 ;
         RECT 7.455 3.335 7.765 5.085 ;
         RECT 8.755 3.335 9.065 5.085 ;
-        RECT 8.760 5.285 10.585 5.605 ;
         RECT 9.635 3.335 9.945 5.085 ;
         RECT 10.935 3.335 11.245 5.085 ;
         RECT 10.940 5.285 12.765 5.605 ;
@@ -86,12 +85,11 @@ MACRO mos_mirror_pmos_follower_pair
         RECT 3.755 1.910 4.045 6.510 ;
         RECT 4.405 1.910 4.695 6.510 ;
         RECT 5.285 1.910 5.575 6.510 ;
-        RECT 5.935 1.910 6.225 6.510 ;
         RECT 6.585 1.910 6.875 6.510 ;
         RECT 7.465 1.910 7.755 6.510 ;
+        RECT 8.115 1.910 8.405 6.510 ;
         RECT 8.765 1.910 9.055 6.510 ;
         RECT 9.645 1.910 9.935 6.510 ;
-        RECT 10.295 1.910 10.585 6.510 ;
         RECT 10.945 1.910 11.235 6.510 ;
         RECT 11.825 1.910 12.115 6.510 ;
         RECT 12.475 1.910 12.765 6.510 ;

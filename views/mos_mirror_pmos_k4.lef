@@ -22,7 +22,7 @@ MACRO mos_mirror_pmos_k4
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 5.635 2.830 26.225 3.430 ;
+        RECT 7.665 2.830 24.195 3.430 ;
     END
   END OUT
   PIN IN
@@ -30,7 +30,7 @@ MACRO mos_mirror_pmos_k4
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 5.635 3.830 26.225 4.430 ;
+        RECT 7.665 3.830 24.195 4.430 ;
     END
   END IN
   OBS
@@ -43,23 +43,22 @@ MACRO mos_mirror_pmos_k4
         RECT 2.290 2.450 2.450 4.830 ;
         RECT 3.670 2.450 3.830 4.830 ;
         RECT 5.050 2.450 5.210 4.830 ;
-        RECT 5.635 4.830 9.340 5.150 ;
+        RECT 6.280 4.830 9.985 5.150 ;
         RECT 6.350 2.450 6.510 4.630 ;
         RECT 7.655 2.630 7.965 4.630 ;
         RECT 9.110 2.450 9.270 4.630 ;
-        RECT 9.695 4.830 13.400 5.150 ;
+        RECT 10.340 4.830 17.460 5.150 ;
         RECT 10.410 2.450 10.570 4.630 ;
         RECT 11.715 2.630 12.025 4.630 ;
         RECT 13.170 2.450 13.330 4.630 ;
-        RECT 14.400 4.830 18.105 5.150 ;
         RECT 14.470 2.450 14.630 4.630 ;
         RECT 15.775 2.630 16.085 4.630 ;
         RECT 17.230 2.450 17.390 4.630 ;
-        RECT 18.460 4.830 22.165 5.150 ;
+        RECT 17.815 4.830 21.520 5.150 ;
         RECT 18.530 2.450 18.690 4.630 ;
         RECT 19.835 2.630 20.145 4.630 ;
         RECT 21.290 2.450 21.450 4.630 ;
-        RECT 22.520 4.830 26.225 5.150 ;
+        RECT 21.875 4.830 25.580 5.150 ;
         RECT 22.590 2.450 22.750 4.630 ;
         RECT 23.895 2.630 24.205 4.630 ;
         RECT 25.350 2.450 25.510 4.630 ;
@@ -69,16 +68,15 @@ MACRO mos_mirror_pmos_k4
         RECT 29.410 2.450 29.570 4.830 ;
         RECT 30.950 0.910 31.550 6.750 ;
       LAYER Metal2 ;
-        RECT 5.635 2.830 5.925 5.150 ;
         RECT 7.665 2.630 7.955 4.630 ;
         RECT 9.695 2.830 9.985 5.150 ;
         RECT 11.725 2.630 12.015 4.630 ;
+        RECT 13.755 2.830 14.045 5.150 ;
         RECT 15.785 2.630 16.075 4.630 ;
         RECT 17.815 2.830 18.105 5.150 ;
         RECT 19.845 2.630 20.135 4.630 ;
         RECT 21.875 2.830 22.165 5.150 ;
         RECT 23.905 2.630 24.195 4.630 ;
-        RECT 25.935 2.830 26.225 5.150 ;
   END
 END mos_mirror_pmos_k4
 

@@ -4,7 +4,7 @@
 
 from __future__ import annotations
 
-from typing import List, Tuple
+from typing import Dict, List, Tuple
 
 from gavbias.cells.mos_mirror import PCELLS, MosGroup
 from gavbias.draw import rules
@@ -115,7 +115,6 @@ def plan(cell: MosGroup) -> Plan:
     stack  = (bottom, bottom + height)
 
     # contact columns, gate straps and their drops
-    active = [column for column, role in enumerate(roles) if role != DUMMY]
     straps: List[Tuple[str, Rect]] = []
     for column, role in enumerate(roles):
         activ   = activs[column]
@@ -125,7 +124,7 @@ def plan(cell: MosGroup) -> Plan:
                 layout.add("Metal1", Rect(stripe.left, RAIL_TOP, stripe.right, width + STRAP_BOTTOM))
             continue
 
-        drain, gate, source = cell.terminals(role)
+        drain, _, source = cell.terminals(role)
         for number, stripe in enumerate(stripes):
             net = source if number % 2 == 0 else drain
             if net == body:
@@ -133,9 +132,8 @@ def plan(cell: MosGroup) -> Plan:
             else:
                 straps.append((net, terminal_strap(layout, stripe, stack)))
 
-        rank = active.index(column)
-        left_half = rank < len(active) // 2
-        straps.append((gate, gate_drop(layout, activs, column, left_half, width, stack)))
+    for gap, (gate, columns) in gate_gaps(cell, roles).items():
+        straps.append((gate, gate_drop(layout, activs, gap, columns, width, stack)))
 
     # buses over the straps, a Via2 where a strap meets its own
     span = (min(strap.left for _, strap in straps), max(strap.right for _, strap in straps))
@@ -184,18 +182,49 @@ def gate_bar(layout: Plan, activ: Rect) -> Rect:
     return bar
 
 
-def gate_drop(layout: Plan, activs: List[Rect], column: int, left_half: bool, width: int,
+def gate_gaps(cell: MosGroup, roles: List[str]) -> Dict[int, Tuple[str, List[int]]]:
+    """The gap that carries each unit's gate, by the number of the column to
+    its right, with its net and the columns it serves. A unit takes the gap
+    towards the row's centre where the unit across it has the same gate, and
+    shares the strap there, and else the gap away from the centre. The drops
+    then lie mirror-symmetric, and no unit's gate sits beside the other
+    device's drain where the order allows."""
+    active = [column for column, role in enumerate(roles) if role != DUMMY]
+    middle = (active[0] + active[-1]) / 2
+    gates  = {column: cell.terminals(roles[column])[1] for column in active}
+
+    gaps: Dict[int, Tuple[str, List[int]]] = {}
+    for column in active:
+        gate = gates[column]
+        left, right = column, column + 1
+        if column < middle:
+            inward, outward = right, left
+        elif column > middle:
+            inward, outward = left, right
+        elif gates.get(column + 1) == gate and gates.get(column - 1) != gate:
+            inward, outward = right, left
+        else:
+            inward, outward = left, right
+        neighbour = column + 1 if inward == right else column - 1
+        gap = inward if gates.get(neighbour) == gate else outward
+        net, served = gaps.setdefault(gap, (gate, []))
+        if net != gate:
+            raise ValueError(f"{cell.name}: gates {net} and {gate} would share the gap before column {gap}")
+        served.append(column)
+    return gaps
+
+
+def gate_drop(layout: Plan, activs: List[Rect], gap: int, columns: List[int], width: int,
               stack: Tuple[int, int]) -> Rect:
-    """The gate strap carried into the gap beside the device, the left gap in
-    the row's left half and the right one in its right half, so that no two
-    units share a gap, and a Metal2 strap from there across the bus stack."""
-    activ  = activs[column]
-    other  = activs[column - 1] if left_half else activs[column + 1]
-    centre = (activ.left + other.right) // 2 if left_half else (activ.right + other.left) // 2
+    """The gate straps of the served units carried into one gap, a Via1 pad
+    in its middle and a Metal2 strap from there across the bus stack."""
+    centre = (activs[gap - 1].right + activs[gap].left) // 2
     centre -= centre % GRID
     pad    = Rect(centre - VIA_PAD // 2, width + STRAP_BOTTOM, centre + VIA_PAD // 2, width + BAR_TOP)
     strap  = Rect(pad.left, min(pad.bottom, stack[0]), pad.right, max(pad.top, stack[1]))
-    layout.add("Metal1", Rect(min(pad.left, activ.left), pad.bottom, max(pad.right, activ.right), pad.top))
+    for column in columns:
+        activ = activs[column]
+        layout.add("Metal1", Rect(min(pad.left, activ.left), pad.bottom, max(pad.right, activ.right), pad.top))
     layout.add("Metal2", strap)
     via1_column(layout, pad)
     return strap

@@ -127,7 +127,7 @@ single    one device of many fingers, with its own gate,      the follower's out
 
 In the mirror and the pair the units of both devices stand in a mirror-symmetric order, so both share one centroid. The k = 4 mirror is ordered OUT OUT IN OUT OUT, the 1:1 mirrors IN OUT OUT IN and the pairs A B B A. A pair needs an even number of units a side. The single form is one PCell of up to 16 fingers, and its two dummies have one finger each.
 
-The fingers of each unit are joined by a contacted poly bar above the Activ, strapped on Metal1. A stack of Metal3 buses, one for each net that the units reach, lies over the row. Each drain and source column rises through a Via1 column to a Metal2 strap that crosses the whole stack, and each gate strap is carried into a gap beside its unit, where a Metal2 strap crosses the stack as well. A unit takes the gap towards the row's centre where the unit across it has the same gate, and shares one strap there, and otherwise the gap away from the centre. The gate drops then lie mirror-symmetric, and in a pair no gate drop stands beside the other device's drain. Terminals of different nets thus differ only in the Via2 that lands on their own bus. In mos_mirror_pmos_follower_pair, extracted by ``signoff extract`` on the commit that added the forms, each drain couples 1.93 fF to its own gate and 0.10 and 0.17 fF to the other gate. With the gate drops taken always to the left in the left half and to the right in the right half, the second figures were 0.72 and 0.14 fF. Every dummy has gate, source and drain on the body, so LVS drops it. Sources on the body, those of a mirror, and the dummies fall on Metal1 to a rail strip under the row. A PMOS cell sits in one NWell with an ntap ring, and an NMOS cell has a ptap ring, which is its substrate contact.
+The fingers of each unit are joined by a contacted poly bar above the Activ, strapped on Metal1. A stack of Metal3 buses, one for each net that the units reach, lies over the row. Each drain and source column rises through a Via1 column to a Metal2 strap that crosses the whole stack, and each gate strap is carried into a gap beside its unit, where a Metal2 strap crosses the stack as well. A unit takes the gap towards the row's centre where the unit across it has the same gate, and shares one strap there, and otherwise the gap away from the centre. The gate drops then lie mirror-symmetric, and in a pair no gate drop stands beside the other device's drain. Terminals of different nets thus differ only in the Via2 that lands on their own bus. In mos_mirror_pmos_follower_pair, extracted by ``signoff extract`` on the commit that moved the gate drops towards the centre, each drain couples 1.93 fF to its own gate and 0.10 and 0.17 fF to the other gate. With the gate drops taken always to the left in the left half and to the right in the right half, the second figures were 0.72 and 0.14 fF. Every dummy has gate, source and drain on the body, so LVS drops it. Sources on the body, those of a mirror, and the dummies fall on Metal1 to a rail strip under the row. A PMOS cell sits in one NWell with an ntap ring, and an NMOS cell has a ptap ring, which is its substrate contact.
 
 Until this change a full row of dummies also lay above and below the active row, 16 dummies for the 5 units of the k = 4 mirror and 14 for the 4 units of each 1:1 mirror. Every device in a netlist is evaluated at every time point of a transient, so the core's cost would have carried them all (the datasheet "gavbias design review", WR1). A dummy at each row end still gives every active unit a neighbour on both sides.
 

@@ -71,7 +71,7 @@ VSS    Metal1  ptap ring, substrate of every device
 2.1 Reference core
 ------------------
 
-The centred form holds the reference's delta-Vbe core. Nine npn13G2 units of equal Nx stand in a 3 by 3 square. The middle unit is the first device and the eight around it the second, so both devices share one centroid in x and in y, and the area ratio is 8. The field draws a bandgap core without emitter ballast, and so does this form: each emitter goes straight to the shared E net. npn_array_reference has units of Nx 1 and is sized for 20 uA a unit, against about 16 uA in a branch of the core at fast_hot_low.
+The centred form holds the reference's delta-Vbe core. Nine npn13G2 units of equal Nx stand in a 3 by 3 square. The middle unit is the first device and the eight around it the second, so both devices share one centroid in x and in y, and the area ratio is 8. The field draws a bandgap core without emitter ballast, and so does this form: each emitter goes straight to the shared E net. npn_array_reference has units of Nx 1 and is sized for 20 uA a unit. The middle unit carries a whole branch of the core. The plan's 16 uA for the core at typ (gavbias architecture, section 5.4) is 8 uA a branch, and at fast_hot_low, where the PTAT branches are 1.326 times their typical value, about 10.6 uA.
 
 The units abut along x at the row form's pitch, and the rows stand 4.2 um further apart than the outline's height. Above each row lie its collector bands and below it its base bands, all on Metal2 and those of the second device nearest to the row. The second device's collector bands reach a link on the left of the square and its base bands a link on the right. The middle unit's Metal1 stubs pass under the second device's bands of the middle row to short bands of their own, which carry the C1 and B1 pins and have free Metal3 above them. Each emitter rises through Via2 to a Metal3 band over its row, and a Metal3 link on the right joins the three bands as the E pin. A ptap ring closes around the square. The form has no dummy units.
 
@@ -147,7 +147,7 @@ all     VDD or VSS  Metal1  body of a PMOS or NMOS mirror or pair, on its ring, 
                             dummies and a mirror's sources
 ======  ==========  ======  ===============================================================
 
-The instances take their sizes as below. The three mirrors keep units of two 2 um fingers at 1 um length. In the mirror bench of section 7.2, at 9 uA, the PMOS unit has a source-gate voltage of 0.51 to 0.63 V over the five corners, which leaves the detector about 0.45 V of collector headroom at 1.08 V. The follower's input pair is 3.5/0.5 um a side and its output stage ten fingers of 10/0.5 um, as in the follower spike (gavbias architecture, section 4.1). The input pair stays small, because its gates load the divider. Neither the plan nor the hand sizing sizes the floor clamp or the reference's op-amp pair, so both were chosen here. The clamp is eight fingers of 5/0.5 um, about 40 um of width for the current of the cold corners at full drive, which the architecture puts at 18 to 23 times what a whole boost needs. The op-amp pair is 8/4 um a side, 32 um2 of gate, because its offset goes straight into the core's delta-Vbe of about 54 mV. With the kit's mismatch of 3.9 mV um for the NMOS threshold that is about 1.0 mV of offset for one sigma, or 1.8 % of the reference current.
+The instances take their sizes as below. The three mirrors keep units of two 2 um fingers at 1 um length. In the mirror bench of section 7.2, at 9 uA, the PMOS unit has a source-gate voltage of 0.51 to 0.63 V over the five corners, which leaves the detector about 0.45 V of collector headroom at 1.08 V. The follower's input pair is 3.5/0.5 um a side and its output stage ten fingers of 10/0.5 um, as in the follower spike (gavbias architecture, section 4.1). The input pair stays small, because its gates load the divider. Neither the plan nor the hand sizing sizes the floor clamp or the reference's op-amp pair, so both were chosen here. The clamp is eight fingers of 5/0.5 um, about 40 um of width for the current of the cold corners at full drive, which the architecture puts at 18 to 23 times what a whole boost needs. The op-amp pair is 8/4 um a side, 32 um2 of gate, because its offset goes straight into the core's delta-Vbe of about 54 mV. By hand, with the kit's mismatch of 3.9 mV um for the NMOS threshold, that is about 1.0 mV of offset for one sigma, or 1.8 % of the reference current.
 
 ===============================  ======  =======================  =======================  =====  =======
 Cell                             Form    Devices                  Unit                     Units  Dummies

@@ -102,6 +102,10 @@ def ballast_allowed(width_um: float, strips: int, emitters: int) -> str:
 # Netlist
 # ----------------------------------------------------------------------------
 
+def npn_params(emitters: int) -> tuple[tuple[str, str], ...]:
+    return (("Nx", str(emitters)), ("le", kit.NPN_EMITTER_LENGTH), ("we", kit.NPN_EMITTER_WIDTH))
+
+
 def ports(cell: NpnArray) -> tuple[str, ...]:
     if cell.devices == 1:
         return ("C", "B", "E", "VSS")
@@ -118,9 +122,7 @@ def subcircuit(cell: NpnArray) -> Subcircuit:
         emitter = f"e{finger}"
         collector, base = terminals[device]
         instances.append(Instance(
-            f"XQ{finger}", (collector, base, emitter, "VSS"), "npn13G2",
-            (("Nx", str(cell.emitters)), ("le", kit.NPN_EMITTER_LENGTH), ("we", kit.NPN_EMITTER_WIDTH)),
-        ))
+            f"XQ{finger}", (collector, base, emitter, "VSS"), "npn13G2", npn_params(cell.emitters)))
         for number in range(1, cell.ballast_strips + 1):
             instances.append(Instance(f"XRE{finger}_{number}", (emitter, "E", "VSS"), "rppd", strip))
     return Subcircuit(cell.name, names, tuple(instances))
@@ -160,7 +162,6 @@ def core_subcircuit(cell: NpnCore) -> Subcircuit:
     names     = core_ports(cell)
     terminals = (names[0:2], names[2:4])
     instances = tuple(
-        Instance(f"XQ{number}", (*terminals[device], "E", "VSS"), "npn13G2",
-                 (("Nx", str(cell.emitters)), ("le", kit.NPN_EMITTER_LENGTH), ("we", kit.NPN_EMITTER_WIDTH)))
+        Instance(f"XQ{number}", (*terminals[device], "E", "VSS"), "npn13G2", npn_params(cell.emitters))
         for number, device in enumerate(cell.order(), start=1))
     return Subcircuit(cell.name, names, instances)

@@ -58,9 +58,7 @@ def plan(cell: NpnArray) -> Plan:
     for position in range(count):
         x = position * pitch - npn.left
         origins.append((x, 0))
-        layout.devices.append(Device(
-            "npn13G2", {"Nx": cell.emitters, "le": kit.NPN_EMITTER_LENGTH, "we": kit.NPN_EMITTER_WIDTH},
-            x, 0, npn.moved(x, 0)))
+        layout.devices.append(npn_device(cell.emitters, x, 0))
 
     collectors = [rules.npn_collector(cell.emitters).moved(x, y) for x, y in origins]
     bases      = [rules.npn_base(cell.emitters).moved(x, y) for x, y in origins]
@@ -206,6 +204,12 @@ def plan(cell: NpnArray) -> Plan:
 
     layout.pins += pins + [Pin("E", PLATE_METAL, plate), Pin("VSS", "Metal1", vss)]
     return layout.normalised()
+
+
+def npn_device(emitters: int, x: int, y: int) -> Device:
+    """One npn13G2 PCell with its outline, placed at x, y."""
+    return Device("npn13G2", {"Nx": emitters, "le": kit.NPN_EMITTER_LENGTH, "we": kit.NPN_EMITTER_WIDTH},
+                  x, y, rules.npn_bbox(emitters).moved(x, y))
 
 
 # ----------------------------------------------------------------------------

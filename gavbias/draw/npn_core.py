@@ -7,11 +7,10 @@ from __future__ import annotations
 from dataclasses import dataclass
 from typing import Dict, List, Tuple
 
-from gavbias import kit
 from gavbias.cells.npn_array import CORE_SIDE, NpnCore, core_ports
 from gavbias.draw import rules
-from gavbias.draw.npn_array import bus_width, require_cuts, require_width
-from gavbias.draw.plan import GRID, nm, Device, Pin, Plan, Rect
+from gavbias.draw.npn_array import bus_width, npn_device, require_cuts, require_width
+from gavbias.draw.plan import GRID, nm, Pin, Plan, Rect
 from gavbias.draw.wiring import tie_ring, via_array
 
 BAND_WIDTH = 600      # least width of a band or link, room for one via row
@@ -70,9 +69,7 @@ def plan(cell: NpnCore) -> Plan:
         row, column = divmod(index, CORE_SIDE)
         x = column * column_pitch - npn.left
         y = row * row_pitch - npn.bottom
-        layout.devices.append(Device(
-            "npn13G2", {"Nx": cell.emitters, "le": kit.NPN_EMITTER_LENGTH, "we": kit.NPN_EMITTER_WIDTH},
-            x, y, npn.moved(x, y)))
+        layout.devices.append(npn_device(cell.emitters, x, y))
         units.append(Unit(device, row,
                           rules.npn_collector(cell.emitters).moved(x, y),
                           rules.npn_base(cell.emitters).moved(x, y),

@@ -11,7 +11,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from gavbias.cells import registry
+from gavbias.cells import block, registry
 from gavbias.writers.lef import write_lef
 from gavbias.writers.spice import write_subcircuit
 
@@ -81,3 +81,25 @@ def draw(plan: Path, gds: Path, abstract: Path, built: Path) -> None:
 
     if result.returncode != 0 or not gds.is_file() or not abstract.is_file():
         raise BuildError(f"klayout failed on {plan}:\n{result.stdout}{result.stderr}")
+
+
+def build_blocks(names: list[str], out: Path, table: registry.Table, blocks: block.Blocks) -> None:
+    """The SPICE of each block, with the subcircuits of its primitives in the same file."""
+    for name in names:
+        if name not in blocks:
+            raise BuildError(f"no block named '{name}' in the block table")
+
+    netlists = {name: block.netlist(blocks[name], table) for name in names}
+    for name, netlist in netlists.items():
+        out.mkdir(parents=True, exist_ok=True)
+        staging = Path(tempfile.mkdtemp(prefix=f".{name}.", dir=out))
+        staging.chmod(0o755)
+        try:
+            (staging / f"{name}.spice").write_text(netlist)
+            final = out / name
+            if final.exists():
+                shutil.rmtree(final)
+            staging.rename(final)
+        finally:
+            if staging.exists():
+                shutil.rmtree(staging)

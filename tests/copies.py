@@ -63,3 +63,36 @@ def extract(cell: str, parasitics: str, folder: Path) -> Path:
     netlist = folder / f"{cell}.spice"
     assert result.returncode == 0 and netlist.is_file(), result.stdout + result.stderr
     return netlist
+
+
+# ----------------------------------------------------------------------------
+# A bench of the core's cells, or a cut of one, by signoff sim
+# ----------------------------------------------------------------------------
+
+CORE_CONFIG = ROOT / "signoff" / "gavbias_core.toml"
+
+
+def cut_deck(bench: str, before: str) -> str:
+    """The deck of bench up to the first line that holds before, closed again."""
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    assert before in text, f"benches/{bench}.sp has no line with {before!r}"
+    return text[: text.index(before)].rsplit("\n", 1)[0] + "\n.endc\n.end\n"
+
+
+def simulate(deck: str, folder: Path, corner: str = "typ") -> str:
+    """The log of deck run on the cells' schematics at one corner."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "bench.sp").write_text(deck)
+    text = CORE_CONFIG.read_text().split("[[bench]]", 1)[0]
+    config = folder / "gavbias_core.toml"
+    config.write_text(text + f'[[bench]]\nname = "bench"\ndeck = "{folder / "bench.sp"}"\n')
+
+    command = ["signoff", "sim", str(config), "bench", "--schematic", "--corner", corner,
+               "--out", str(folder / "runs"), "-j", "1"]
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT, check=False)
+    except FileNotFoundError:
+        pytest.fail("signoff is not on PATH")
+    log = folder / "runs" / "spec" / "bench" / corner / "run.log"
+    assert result.returncode == 0 and log.is_file(), result.stdout + result.stderr
+    return log.read_text()

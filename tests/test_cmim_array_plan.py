@@ -20,11 +20,14 @@ from tables import Rows
 FF_PER_UM2 = 1.5                 # cap_cmim area capacitance, typical
 
 STATED_PF = {
-    "cmim_array_cin":  6.0,
-    "cmim_array_cout": 10.0,
-    "cmim_array_cb":   2.0,
-    "cmim_array_cdet": 0.5,
-    "cmim_array_cs":   0.2,
+    "cmim_array_cin":              6.0,
+    "cmim_array_cout":             10.0,
+    "cmim_array_cb":               2.0,
+    "cmim_array_cdet":             0.5,
+    "cmim_array_cs":               0.2,
+    "cmim_array_follower_divider": 0.3,
+    "cmim_array_follower_gate":    0.364,
+    "cmim_array_follower_miller":  4.95,
 }
 
 

@@ -44,9 +44,13 @@ class Design:
     follower_rout:     float = 1000.0    # ohm at 1 MHz
     follower_ratio:    float = 1.49      # unity gain, fast_cold over slow_hot
     follower_boost:    float = 40e-6     # A, tail boost on the floor
-    divider_upper:     float = 240e3     # ohm, follower input dividers
-    divider_lower:     float = 160e3     # ohm
+    # The dividers are six and four 26 kohm units, the longest rppd unit at
+    # 0.5 um, in place of 240 and 160 kohm, which halves their segments.
+    divider_upper:     float = 156e3     # ohm, follower input dividers
+    divider_lower:     float = 104e3     # ohm
     margin_target:     float = 45.0      # degrees at the highest loop gain
+    follower_tail:     float = 10e-6     # A, first-stage tail at 27 C, PTAT
+    follower_sink:     float = 50e-6     # A, output stage's sink, not growing with temperature
 
     # quiescent error terms, each a fraction of IQ
     offset:            float = 1e-3      # V, follower at the set point

@@ -229,6 +229,24 @@ def sizes(sizing: Sizing) -> dict[str, float | int]:
     return values
 
 
+def corner_sizes(sizing: Sizing) -> dict[str, dict[str, float]]:
+    """Hand values of the core's cells at each corner, read by the cells' characterisation."""
+    design = sizing.design
+    values: dict[str, dict[str, float]] = {}
+    for name, figures in sizing.corners.items():
+        iq = figures.quiescent.reference
+        values[name] = {
+            "vdd":            figures.corner.vdd,
+            "iq_reference":   iq,
+            "replica_sink":   (1.0 - design.g) * iq / design.m,
+            "twin":           design.g * iq / (design.k * design.m),
+            "follower_tail":  design.follower_tail * iq / design.iq_typ,
+            "set_point":      figures.headroom.set_point_high,
+            "follower_unity": figures.loop.unity,
+        }
+    return values
+
+
 def sizes_toml(sizing: Sizing) -> str:
     lines = [
         "# " + "=" * 76,
@@ -240,4 +258,7 @@ def sizes_toml(sizing: Sizing) -> str:
     ]
     for name, value in sizes(sizing).items():
         lines.append(f"{name:<20} = {value!r}")
+    for corner, values in corner_sizes(sizing).items():
+        lines += ["", f"[corner.{corner}]"]
+        lines += [f"{name:<20} = {value!r}" for name, value in values.items()]
     return "\n".join(lines) + "\n"

@@ -1,0 +1,135 @@
+* reference  output currents, line, start-up and floor of gavbias_reference
+
+* ============================================================================
+* reference.sp  bench of gavbias_reference at one corner
+* ============================================================================
+
+Xdut vdd 0 rep twin tail sink floor gavbias_reference
+
+* ----------------------------------------------------------------------------
+* Supplies, ideal, ramped only in the transient
+* ----------------------------------------------------------------------------
+
+Vvdd       vdd        0   dc {vdd}  pwl(0 0 1u {vdd})
+Vvcc       vcc        0   dc {vdd}  pwl(0 0 5u 0 6u {vdd})
+
+* ----------------------------------------------------------------------------
+* Output holds, ideal, each read by a zero-volt ammeter
+* ----------------------------------------------------------------------------
+
+* REP is held from VCC through rhold, so that the supply order shows in the
+* transient. rhold is cut to 1 mohm for the operating points.
+Vset       set        0   dc 0.9
+Brep       rep_hold   0   v = min(v(set), v(vcc))
+Rrep       rep_hold   rep_meter  {rhold}
+Vrep       rep_meter  rep 0
+
+Btwin      twin_hold  0   v = min(0.75, v(vdd))
+Vtwin      twin  twin_hold  0
+Btail      tail_hold  0   v = max(v(vdd) - 0.6, 0)
+Vtail      tail  tail_hold  0
+Bsink      sink_hold  0   v = min(0.75, v(vdd))
+Vsink      sink_hold  sink  0
+Bfloor     floor_hold 0   v = min(0.5, v(vdd))
+Vfloor     floor floor_hold 0
+
+.param rhold = 10
+
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
+
+.control
+
+* operating point
+alter rrep = 1m
+op
+let rep_ua     = i(vrep)   * 1e6
+let twin_ua    = i(vtwin)  * 1e6
+let tail_ua    = i(vtail)  * 1e6
+let sink_ua    = i(vsink)  * 1e6
+let floor_ua   = i(vfloor) * 1e6
+let idd_ua     = -i(vvdd)  * 1e6
+let own_ua     = idd_ua - twin_ua - tail_ua - floor_ua
+let core_ua    = (@q.xdut.xcore.x1.xq5.qnpn13g2[ic] + @q.xdut.xcore.x1.xq5.qnpn13g2[ib]) * 1e6
+
+* the eight units' emitter current, which is the core resistor's
+let branch_ua  = (@q.xdut.xcore.x1.xq1.qnpn13g2[ic] + @q.xdut.xcore.x1.xq1.qnpn13g2[ib] +
++ @q.xdut.xcore.x1.xq2.qnpn13g2[ic] + @q.xdut.xcore.x1.xq2.qnpn13g2[ib] +
++ @q.xdut.xcore.x1.xq3.qnpn13g2[ic] + @q.xdut.xcore.x1.xq3.qnpn13g2[ib] +
++ @q.xdut.xcore.x1.xq4.qnpn13g2[ic] + @q.xdut.xcore.x1.xq4.qnpn13g2[ib] +
++ @q.xdut.xcore.x1.xq6.qnpn13g2[ic] + @q.xdut.xcore.x1.xq6.qnpn13g2[ib] +
++ @q.xdut.xcore.x1.xq7.qnpn13g2[ic] + @q.xdut.xcore.x1.xq7.qnpn13g2[ib] +
++ @q.xdut.xcore.x1.xq8.qnpn13g2[ic] + @q.xdut.xcore.x1.xq8.qnpn13g2[ib] +
++ @q.xdut.xcore.x1.xq9.qnpn13g2[ic] + @q.xdut.xcore.x1.xq9.qnpn13g2[ib]) * 1e6
+let vdd_op     = v(vdd)
+
+* The core resistor is one rppd unit, valued as the kit's PCell does at the
+* typical sheet: 260 ohm/sq over the drawn body plus 35 ohm um at each end.
+let core_w     = @n.xdut.xcore_r.xrrc_1_1.nr1[w] - 0.006e-6
+let core_l     = @n.xdut.xcore_r.xrrc_1_1.nr1[l]
+let core_r_ohm = 260 * core_l / core_w + 2 * 35e-6 / core_w
+
+echo "rep_ua = $&rep_ua"
+echo "twin_ua = $&twin_ua"
+echo "tail_ua = $&tail_ua"
+echo "sink_ua = $&sink_ua"
+echo "floor_ua = $&floor_ua"
+echo "core_ua = $&core_ua"
+echo "branch_ua = $&branch_ua"
+echo "core_r_ohm = $&core_r_ohm"
+echo "idd_ua = $&idd_ua"
+echo "own_ua = $&own_ua"
+set rep_op = $&rep_ua
+set vdd_op = $&vdd_op
+
+* line sensitivity of REP
+alter vvdd dc = 1.32
+op
+set rep_high = $&i(vrep)
+alter vvdd dc = 1.08
+op
+let line_pct_v = ($rep_high - i(vrep)) * 1e6 / $rep_op / 0.24 * 100
+echo "line_pct_v = $&line_pct_v"
+
+* REP on the floor
+alter vvdd dc = $vdd_op
+alter vset dc = 0.3
+op
+let rep_floor_ua = i(vrep) * 1e6
+set rep_floor = $&rep_floor_ua
+alter vset dc = 0.9
+
+* start-up, VDD first
+alter rrep = 10
+tran 10n 30u uic
+let dev = abs(i(vrep) * 1e6 - $rep_op) / $rep_op
+let last = length(dev) - 1
+let dev_end = dev[last]
+if dev_end < 0.02
+  meas tran entry when dev = 0.02 cross = last
+  let startup_vcc_us = (entry - 5e-6) * 1e6
+  echo "startup_vcc_us = $&startup_vcc_us"
+else
+  echo "startup_vcc_us = error, REP ends outside 2 %"
+end
+
+* start-up, VCC first
+alter @vvdd[pwl] = [ 0 0 5e-6 0 6e-6 $vdd_op ]
+alter @vvcc[pwl] = [ 0 0 1e-6 $vdd_op ]
+tran 10n 30u uic
+let dev = abs(i(vrep) * 1e6 - $rep_op) / $rep_op
+let last = length(dev) - 1
+let dev_end = dev[last]
+if dev_end < 0.02
+  meas tran entry when dev = 0.02 cross = last
+  let startup_vdd_us = (entry - 5e-6) * 1e6
+  echo "startup_vdd_us = $&startup_vdd_us"
+else
+  echo "startup_vdd_us = error, REP ends outside 2 %"
+end
+
+echo "rep_floor_ua = $rep_floor"
+.endc
+
+.end

@@ -1,0 +1,8 @@
+* mos_mirror_pmos_reference_shield
+* written by the gavbias generator (python3 -m gavbias build), do not edit
+
+.subckt mos_mirror_pmos_reference_shield D G S B
+XM1 D G S B sg13_lv_pmos w=80u l=0.5u ng=8
+XMD1 B B B B sg13_lv_pmos w=10u l=0.5u ng=1
+XMD2 B B B B sg13_lv_pmos w=10u l=0.5u ng=1
+.ends

@@ -8,10 +8,12 @@ On a fresh machine two commands are needed.
 
 | Command     | What it does                                                                 |
 |-------------|------------------------------------------------------------------------------|
-| `make`      | installs the Python packages that the generator and its tests import, builds every cell into build/CELL/CELL.spice, .gds and .lef, and runs the hand sizing |
+| `make`      | installs the Python packages that the generator and its tests import, builds every cell into build/CELL/CELL.spice, .gds and .lef, runs the hand sizing, and writes the SPICE of the core's cells gavbias_reference, gavbias_follower and gavbias_detector |
 | `make test` | builds, then runs pytest, `mypy --strict gavbias` and `signoff run signoff/primitives.toml` |
 
 `make sizing` runs the hand sizing alone. It prints the budgets of gavbias_core at the five corners of the specification and writes build/sizing/gavbias_core.sizes.toml, from which the core generator reads its sizes.
+
+`make blocks` runs the benches of the core's three cells with `signoff sim signoff/gavbias_core.toml` on their schematics, at the five corners and over 30 mismatch seeds at typ. It writes the tables of the datasheet "gavbias_core cells" into doc/blocks_tables.rst and prints them. It takes a few minutes on 8 cores and is not part of `make test`.
 
 CI runs `.ci/run`, which installs what it uses, runs `make test` with an empty HOME and prints the open items of signoff/pending.
 
@@ -35,14 +37,15 @@ The sources are laid out as below. Everything under build/ is made by make.
 
 | Path             | Contents                                                        |
 |------------------|-----------------------------------------------------------------|
-| gavbias/cells/   | one module per primitive with its parameter dataclass, and instances.toml with every cell that make builds |
+| gavbias/cells/   | one module per primitive and per cell of the core with its parameter dataclass, instances.toml with every primitive cell that make builds, and blocks.toml with the core's cells |
 | gavbias/draw/    | layout plans and the KLayout script that draws them             |
 | gavbias/writers/ | SPICE and LEF writers                                           |
 | gavbias/sizing/  | hand sizing, the detector's Bessel law and the budgets of the core |
+| gavbias/blocks/  | the runs of `make blocks`, their targets and the generated tables |
 | benches/         | ngspice decks run by signoff                                    |
 | signoff/         | configurations, copies of the locked limits, and pending        |
 | views/           | committed SPICE and LEF views, held equal to the built ones     |
 | doc/             | datasheets and the design review                                |
 | tests/           | pytest, with hand-written inputs in cases/                      |
 
-After a change that moves a view, `make views` copies the built SPICE and LEF into views/.
+After a change that moves a view, `make views` copies the built SPICE and LEF into views/, the SPICE of the core's cells included.

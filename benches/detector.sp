@@ -1,4 +1,4 @@
-* detector  detector current, k mirror error, node A pole and the law at -10 dBm and -5 dBm
+* detector  detector current, k error, node A pole and the law
 
 * ----------------------------------------------------------------------------
 * Device under test

@@ -1,9 +1,5 @@
 * follower  gain, offset, speed, floor and boost of the set-point follower
 
-* ============================================================================
-* follower.sp  open-loop figures of gavbias_follower at one corner
-* ============================================================================
-
 * ----------------------------------------------------------------------------
 * Supply and quiescent set point
 * ----------------------------------------------------------------------------

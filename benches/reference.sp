@@ -1,9 +1,5 @@
 * reference  output currents, line, start-up and floor of gavbias_reference
 
-* ============================================================================
-* reference.sp  bench of gavbias_reference at one corner
-* ============================================================================
-
 Xdut vdd 0 rep twin tail sink floor gavbias_reference
 
 * ----------------------------------------------------------------------------

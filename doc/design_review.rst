@@ -174,7 +174,7 @@ The table lists the findings RV1 to RV5. Their figures are hand estimates of tha
      - At balance both follower dividers draw the same current Id, the collector side's through RL and RS (8.165 kohm) and the replica side's through RREP (3.96 kohm with M = 24). The driver current becomes IQ - 25.5 Id, which with 2 uA per divider is -3.5 % at typ and 0.988 mA at slow_cold_low.
      - Blocks iq_quiescent at slow_cold_low
      - RS = (M - 1) RL with M = 50, so both sources are equal and the divider currents cancel within the rppd matching. The divider's pole joins the pole table.
-     - iq_quiescent at slow_cold_low in the sweep and mc benches, which are not written yet. The hand model's test_rv1_drawn_set_shifts_less_than_half_a_percent finds no shift with the drawn RL, RS and RREP and 0.10 % with RREP 1 % high, and test_rv1_unequal_sources_shift_the_current_by_3_5_percent repeats the failing case.
+     - The follower's dividers are 156 and 104 kohm of one rppd row, and its bench feeds SP and SENSE through equal 8.25 kohm. The offset at the quiescent set point reads -0.53 to 0.34 mV over the five corners (the datasheet "gavbias_core cells", section 6). The hand model's test_rv1_drawn_set_shifts_less_than_half_a_percent finds no shift with the drawn RL, RS and RREP and 0.10 % with RREP 1 % high, and test_rv1_unequal_sources_shift_the_current_by_3_5_percent repeats the failing case. iq_quiescent at slow_cold_low waits for the sweep and mc benches, which are not written yet.
    * - RV2
      - The loop gain grows 2.4 to 2.6 times from slow_hot at -30 dBm to fast_cold near -8 dBm, and a real first stage's gm over its compensation capacitor adds 1.49 times. The plan allowed 2.1 times, and a 6 MHz crossover at slow_hot leaves about 28 degrees at fast_cold near -8 dBm.
      - Degrades settle_all and breaks the fix of DR7
@@ -194,7 +194,7 @@ The table lists the findings RV1 to RV5. Their figures are hand estimates of tha
      - The divider pole at 60 MHz or above allows the input pair only 24 fF of gate and wiring, so it sits in moderate inversion and five times its 10 uA tail gives only about 2.7 times its transconductance. A pair large enough for the whole five times moves the divider pole to about 6 MHz and leaves about 15 degrees at fast_cold near -8 dBm.
      - Overstated the settling margin of the fix of LS7
      - The boost is stated as five times the tail current and about 2.7 times the transconductance, with a limiter in the clamp mirror. With 2.7 times, the loop spike settled the step to -5 dBm in 2 to 44 ns.
-     - settle in the step bench at five corners with the drawn follower, including slow_cold_low and the step to each corner's point where the boost is whole. The follower and the step bench are not built yet.
+     - The follower bench reads the tail at 3.3 to 6.1 times its quiescent value with SP 50 mV below the held floor, and at 3.8 to 7.5 times with 126 uA in the clamp, where the limiter holds it (the datasheet "gavbias_core cells", section 6). settle in the step bench waits for the core and is not written yet.
 
 The same review also found the follower's output headroom at slow_cold_low, the base current at full drive, the detector_x4 fault with A = 0.6 and start-up in both supply orders sound.
 
@@ -218,22 +218,22 @@ The table lists the four findings of the follower spike.
      - A PMOS pair small enough for the divider pole, with L = 0.5 um, gave 28.5 to 29.4 dB at its gates in the follower spike, about 21 dB from the set point after the 0.4 divider. The kit's long-channel NMOS reaches a gm/gds of only 30 to 40, so no first stage reaches 45 dB.
      - Blocks the follower as first planned
      - The requirement moves to the whole follower, 40 dB or more and 1 mV or less of offset at the set point. The follower spike gave 41.2 to 44.3 dB and 0.8 to 1.7 mV, so the offset must still come down.
-     - The follower alone at five corners, and iq_quiescent in the sweep and mc benches. The follower and these runs are not built yet.
+     - The follower bench gives 62.4 to 68.0 dB of DC gain from the set point at quiescent and 50.3 dB at the least over the whole range at 1.08 V. The offset at the quiescent set point is -0.53 to 0.34 mV, and over 30 seeds at typ it spreads by 3.5 mV (the datasheet "gavbias_core cells", section 6). iq_quiescent in the sweep and mc benches waits for the core.
    * - FS2
      - At -5 dBm the driver saturates on the floor and draws 46 to 76 uA of base current. A PMOS source follower biased at 40 uA cuts off there, and its first version in the follower spike gave only 27 dB and 1.45 kohm.
      - Blocks ratio_m5dbm and settle
      - A common-source PMOS output into a 50 uA sink sources any base current. In the follower spike it reached VDD minus 6 to 11 mV with 718 to 993 ohm at 1 MHz.
-     - ratio_m5dbm in the sweep bench and settle in the step bench, at slow_hot and fast_hot_low. Neither bench is written yet.
+     - The follower bench gives an output within 1.7 mV of VDD and 544 to 1128 ohm at 1 MHz, over the 1 kohm target at slow_hot, where the reference's SINK falls to 41 uA (the datasheet "gavbias_core cells", section 6). ratio_m5dbm and settle wait for the sweep and step benches.
    * - FS3
      - With 240 and 160 kohm of rppd, the divider's own capacitance of about 30 fF at the gate node put its pole at 32 to 39 MHz in the follower spike. At 60 MHz it was 6.5 dB down with 61 degrees of lag, where gavbias architecture, section 5.3, asks for a flat divider.
      - Degrades settle_all
      - A cmim of about 31 fF across each upper resistor compensates the divider. In the follower spike it was then flat within 0.5 dB and 1 degree to 60 MHz at every corner.
-     - The follower alone over frequency at five corners, and settle_all in the step bench at fast_cold. Neither is built yet.
+     - The drawn divider is compensated as a capacitive divider of the same ratio, 0.3 pF across the upper resistor and 0.364 pF from the gate to VSS, because 31 fF left it 0.8 dB low and 8 degrees ahead at 60 MHz against the kit's rppd model. The follower bench gives 0.17 dB and 0.42 degrees or less at 60 MHz at every corner (the datasheet "gavbias_core cells", section 6). settle_all at fast_cold waits for the step bench.
    * - FS4
      - The follower with its mirrors, a 50 uA output sink and the dividers drew about 83 uA at typ in the follower spike, against 50 uA in the budget. The block then reaches about 160 uA at typ.
      - Degrades bias_current
      - The budget is restated at 160 uA at typ and about 185 uA at fast_hot_low, with the follower biased from currents that do not grow with temperature. bias_current is a stretch row and gates nothing.
-     - bias_current in the sweep bench at five corners. The sweep bench is not written yet.
+     - The follower bench gives 50 to 82 uA from VDD, 63 uA at typ, with the reference's SINK in it and TAIL and FLOOR left out (the datasheet "gavbias_core cells", section 6). bias_current waits for the sweep bench.
 
 6. Findings of the reference spike
 ==================================
@@ -255,17 +255,17 @@ The table lists the three findings of the reference spike.
      - With rppd alone the reference followed T over the sheet resistance within -1.24 % at slow_cold_low and +1.09 % at fast_hot_low in the reference spike. The cause is the temperature coefficient of nf, 1.5e-4/K in the npn13G2 card. An rsil segment cancelled it, but rsil is not one of the five primitives.
      - Threatens iq_quiescent at slow_cold_low and fast_hot_low
      - A small correction current set by rppd and a Vbe cancels the slope where needed, within the primitives. The internal target is 0.5 % or less (gavbias architecture, section 5.1).
-     - iq_quiescent in the sweep bench at slow_cold_low and fast_hot_low, and the reference alone at five corners in the hand sizing's check run. The reference and both runs are not built yet.
+     - The reference bench reads REP within -0.42 to +0.40 % of the hand value at every corner, with a current of Vbe less a Vgs over rppd injected into the one-unit diode (the datasheet "gavbias_core cells", section 6). iq_quiescent at slow_cold_low and fast_hot_low waits for the sweep bench.
    * - RF2
      - With the core off, PMOS leakage holds the top of the diode at about 0.3 V. In the reference spike a start-up branch that senses that node stopped injecting, and four corners stayed at zero current.
      - Blocks startup
      - The branch senses a PMOS copy of the core current against a weak NMOS sink. The reference spike then started in 1.0 to 1.6 us at every corner in both supply orders.
-     - startup in the powerup bench at five corners in both supply orders. The powerup bench is not written yet and stays pending as brief:bench:powerup.
+     - The reference bench starts the cell alone from 0 V in both supply orders in 1.9 to 5.2 us at every corner (the datasheet "gavbias_core cells", section 6). The startup row waits for the powerup bench, which stays pending as brief:bench:powerup.
    * - RF3
      - In the reference spike an NPN output mirror lost up to 0.91 % to base current at slow_hot. The kit's HBT mismatch of 10 % of area per instance gave it a spread of 6.4 % at typ over 30 seeds, against 2.4 % with MOS and rppd mismatch alone.
      - Degrades iq_quiescent and iq_quiescent_mc
      - NMOS output mirrors.
-     - iq_quiescent_mc in the mc bench over 30 seeds. The mirrors and the mc bench are not built yet.
+     - REP and TWIN are NMOS and PMOS mirrors. Over 30 seeds at typ REP spreads by 4.4 % and TWIN by 4.5 % of their means, set by the 10 % area mismatch of the core's single npn13G2 unit, against 2.4 % in the reference spike (the datasheet "gavbias_core cells", section 6). iq_quiescent_mc waits for the mc bench.
 
 7. Findings of the consistency review
 =====================================
@@ -297,7 +297,7 @@ The table lists the findings CR1 to CR5.
      - With RREP matched to 1 %, 2 mV of follower offset over a drop of 0.187 V at -40 C, 3 % of k mirror error times g and 0.5 % of divider residual, the quiescent current at slow_cold_low came to 0.9955 mA. With the uncancelled bend of RF1, fast_hot_low reached 2.020 mA.
      - Blocks iq_quiescent at slow_cold_low or fast_hot_low
      - Internal targets tighter than the characterisation rows sum to about 2.6 %, against margins of 4.1 and 4.3 % at the two ends (gavbias architecture, section 5.1). The k mirror is checked at 4.4 uA and the design's drain voltages.
-     - iq_quiescent in the sweep bench at slow_cold_low and fast_hot_low, and the hand sizing's budget at both ends. The mirrors, the sweep bench and the hand sizing are not built yet.
+     - The detector bench reads k of the inverting stage, both mirrors together, within -0.44 to +0.83 % of 4 at 4.4 uA with REP at the corner's quiescent set point, and the PMOS mirror alone within 0.05 to 0.85 %. The follower's offset and the reference's REP error are as in FS1 and RF1 (the datasheet "gavbias_core cells", section 6). iq_quiescent at slow_cold_low and fast_hot_low waits for the sweep bench, and the hand sizing's sum of the terms at slow_cold_low is test_quiescent_error_at_slow_cold_low.
    * - CR4
      - The second form of the detector_x4 fault scales QDET and its twin QDREF together. It cannot fail the onset row in this circuit.
      - A planned check that could not fail
@@ -347,7 +347,7 @@ The hand sizing (``make sizing``) computed the plan at the five corners from the
      - The plan gave the follower 0.9 MHz of unity gain without saying where it was taken. Referred to the set point, as the spikes measured it, that leaves 36.5 degrees of phase margin at fast_cold and -9 dBm by hand, where the loop gain is highest.
      - Degrades settle_all and loop_overshoot
      - The follower's unity gain from the set point is set for 45 degrees at the highest loop gain. By hand that is 0.651 MHz at typ (1.628 MHz at the pair's gates), 0.546 MHz at slow_hot and 0.813 MHz at fast_cold, with 45.0 degrees at fast_cold and -9 dBm and 65.5 to 71.4 degrees at -30 dBm. The slower follower costs settling at slow_hot, where the crossover at -30 dBm is 3.64 MHz.
-     - test_follower_unity_gives_the_target_margin_at_fast_cold and test_follower_speed_spread_between_slow_hot_and_fast_cold check the hand figures. The follower cell alone at five corners, the set-point step at fast_cold (WR2) and settle and settle_all at slow_hot are not built yet.
+     - The follower bench gives 0.64, 0.51 and 0.81 MHz of unity gain from the set point at typ, slow_hot and fast_cold against the hand sizing's 0.65, 0.55 and 0.81 MHz, and 0.50 and 0.78 MHz at slow_cold_low and fast_hot_low against 0.67 MHz at both (the datasheet "gavbias_core cells", section 6). test_follower_unity_gives_the_target_margin_at_fast_cold and test_follower_speed_spread_between_slow_hot_and_fast_cold check the hand figures. The set-point step at fast_cold (WR2) and settle and settle_all at slow_hot wait for the core.
    * - HS2
      - With Rb shorted, CDET and the QDET input hold A at about 0.96, not 1, so the onset moves by 3.8 to 4.5 dB. At typ it moves only to -21.63 dBm, inside the window.
      - Weakens a required fault
@@ -392,14 +392,56 @@ The findings WR1 to WR5 were raised on the work items that follow the hand sizin
      - The follower's input pair and its common-source output, the reference's op-amp pair, the floor clamp and the reference's 1:8 core are not mirrors, so the mos_mirror primitive as first drawn could not hold them, and the items allowed bare kit devices in a core that must be built only from the primitives.
      - Breaks the core's construction rule
      - mos_mirror gained a matched pair with separate gates and drains and a common source, and a single multi-finger device with its own gate, drain, source and body. npn_array gained the reference core, one unit centred among eight in a 3 by 3 array with no ballast. The instances the core needs are cells of the library (the datasheet "gavbias primitive library", sections 2 and 4).
-     - ``signoff run signoff/primitives.toml`` signs off every new cell with DRC, LVS, extraction with wire resistance and its LEF. tests/test_mos_mirror_plan.py and tests/test_npn_core.py check the centroids from the drawn plan, with a deliberate-test-bug patch that swaps two units and must move them apart. The test that every netlist of the core holds only primitive subcircuits waits for the core's cells, which are not built yet.
+     - ``signoff run signoff/primitives.toml`` signs off every new cell with DRC, LVS, extraction with wire resistance and its LEF. tests/test_mos_mirror_plan.py and tests/test_npn_core.py check the centroids from the drawn plan, with a deliberate-test-bug patch that swaps two units and must move them apart. tests/test_block_netlists.py checks that gavbias_reference, gavbias_follower and gavbias_detector hold only primitive subcircuits. The core's own netlist is not built yet.
    * - WR4
      - ID0 into QDREF and the follower's first-stage tail are sourced from VDD, which an NMOS output cannot do, and the ID0 path's ratio error reaches IQ multiplied by g, a term the budget left out.
      - Blocks the reference cell as written and adds an unbudgeted error
      - Sourced currents are PMOS copies of the core's own PMOS sources, and sinks are NMOS mirrors. The budget of the architecture, section 5.1, gained the ID0 ratio.
-     - The reference alone at five corners, each output against the hand sizing, and iq_quiescent at fast_hot_low. The reference cell is not built yet.
+     - ID0 is six fingers of the core source and reads within -0.26 to -0.04 % of the hand value at every corner, and the first stage's tail, fourteen fingers, 2.3 to 3.4 % high. REP and SINK are NMOS mirrors (the datasheet "gavbias_core cells", section 6). iq_quiescent at fast_hot_low waits for the sweep bench.
    * - WR5
      - With Rb shorted the onset lies at -23.07 dBm at fast_cold and -23.77 dBm at slow_cold_low, inside the sweep's old step from -26 to -22 dBm, so a linear interpolation read 0.42 and 0.50 dB of margin too much.
      - Misstates the fault's onset by up to 0.5 dB
      - The sweep holds the 1 dB grid from -26 to -8 dBm, as the onset's definition asks.
      - The rb_short_onset fault at five corners, each corner's onset printed. The sweep bench is not written yet.
+
+11. Findings of the cell characterisation
+=========================================
+
+The reference, the follower and the detector were then built from the primitives at transistor level and run alone at the five corners and over 30 seeds at typ with ``make blocks``. The figures of this table come from those runs, which the datasheet "gavbias_core cells", section 6, lists in full.
+
+The table lists the findings of the cell characterisation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix (or the reason for none)
+     - Test or run
+   * - BC1
+     - 31 fF of cmim across each upper divider resistor left the divider 0.8 dB low and 8 degrees ahead at 60 MHz against the kit's rppd model, and no single capacitor across the upper resistor came within 1 degree.
+     - Degrades settle_all
+     - Each divider is compensated as a capacitive divider of its own ratio, 0.3 pF across the upper resistor and 0.364 pF with the pair's gates to VSS. The pair's capacitance then no longer sets the pole, so the pair grew to 28/0.5 um a side, which halved the offset spread. Each capacitor loads SP and SENSE with about 0.18 pF, which the core's CS must allow for.
+     - The follower bench's divider gain and phase at 60 MHz at five corners.
+   * - BC2
+     - At the design's drain voltages the library's 1:4 PMOS mirror read up to 4.7 % high and its 1:1 NMOS mirror 27 % high, against the 1 % of CR3, because the kit's MOS output conductance meets drain voltages that differ by 0.1 to 0.8 V.
+     - Blocks iq_quiescent at fast_hot_low
+     - The detector's load and output have PMOS cascodes on one VDD-referred gate, and its sink is an NMOS cascode mirror whose gate follows the threshold and the drive. The node A pole fell to 57.3 MHz at fast_hot_low against the 60 MHz of the plan.
+     - The detector bench's k error and node A pole at five corners.
+   * - BC3
+     - The three cells hold 177 MOS instances, 104 of them dummies, against the 48 to 60 of the timing decks, about 1.5 ms a time point before extraction at 7.5 us a MOS and 3.3 us an rppd segment. Every single-form device pays a dummy at each end of its own row.
+     - Threatens the 60 minute CI limit
+     - None yet. A primitive form that holds several devices on one gate and rail in one row, with one dummy at each end, would cut the reference from 84 MOS instances to about 47 by a count of its netlist.
+     - The device count table of ``make blocks``, and the core's cost measurement, which is not built yet.
+   * - BC4
+     - FLOOR is Vbe less a Vgs over rppd, which moves with the MOS corner, and the clamp has no gain, so the held floor spreads over 0.27 to 0.38 V with 30 uA of clamp current and rises as the clamp current falls.
+     - Threatens ratio_m5dbm at the hot corners
+     - None yet. A FLOOR current that does not move with the MOS corner, or a clamp with gain, would hold the level.
+     - The follower bench's held floor at five corners, and ratio_m5dbm in the sweep bench, which is not written yet.
+   * - BC5
+     - The reference's SINK falls with temperature to 41 uA at slow_hot, where the follower's output resistance at 1 MHz reaches 1128 ohm against 1 kohm.
+     - Degrades settle at slow_hot
+     - None yet. A SINK that stays near 50 uA at the hot corners would meet the target.
+     - The follower bench's output resistance at five corners, and settle in the step bench, which is not written yet.

@@ -36,6 +36,8 @@ rppd_array_feed                  rppd_array  RFEED, 500 ohm                     
 rppd_array_termination           rppd_array  input termination, four 200 ohm units in parallel    20.66 by 14.95 um
 ===============================  ==========  ===================================================  ===================
 
+The cells that serve only the core's three cells, gavbias_reference, gavbias_follower and gavbias_detector, are listed in section 8.
+
 2. npn_array
 ============
 
@@ -223,7 +225,7 @@ Each bench was also run on an ideal stand-in with a known answer (a 2 ohm emitte
 
 The npn_re_eff row of the specification is measured by benches/npn.sp on the extracted driver array. The collector is held at the corner's supply, the base is swept, and the base voltage is read where the collector current crosses 1.0 and 2.0 mA. The figure is the difference less nf VT ln 2, with nf of 1.018 and VT at the run temperature, over 1 mA.
 
-Every cell is extracted with wire resistance (parasitics "rc"). Magic's resistance extraction ran on all 22 cells, so none is left at "c". The table gives npn_re_eff before and after the ballast was turned and strapped, each with and without wire resistance. The specification's limit is 2.5 ohm or less at every corner.
+Every cell is extracted with wire resistance (parasitics "rc"). Magic's resistance extraction ran on all 68 cells, so none is left at "c". The table gives npn_re_eff before and after the ballast was turned and strapped, each with and without wire resistance. The specification's limit is 2.5 ohm or less at every corner.
 
 ===============  ==============  ==============  ==============  ==============
 Corner           Before, "c"     Before, "rc"    After, "c"      After, "rc"
@@ -265,3 +267,59 @@ With equal drain voltages and equal units, the mirror's ratio is set by the unit
 The resistor set's error stays near zero, because every resistor is built from the same unit. RL by hand is 660.3 ohm over 4, or 165.1 ohm, from 260 ohm per square and 35 ohm um at each end. Without wire resistance the bench read 164.14 ohm at typ, 0.6 % lower, because the kit's model widens the body by 12 nm in all, which the hand law leaves out. Wire resistance adds 0.77 ohm to RL at typ and moves RREP over 50 RL from -0.0003 % to -0.097 %.
 
 The CIN array draws 6.000 pF by the model's area and perimeter law. The bench reads 6.018 pF at typ, so the wiring adds about 17 fF. At the cmim corners of 0.9 and 1.1 times the figure is 5.418 to 6.617 pF, which leaves 0.14 pF below and 0.10 pF above the limits.
+
+8. Cells of the core's cells
+============================
+
+The three cells of the core's bias circuit (the datasheet "gavbias_core cells") use the cells below besides those of section 1, and the detector uses cmim_array_cb, 2 pF, for the twin node's RF ground. Every one is drawn, signed off and extracted with wire resistance like the others. A single-form cell is one device of many fingers with a one-finger dummy at each end. The table lists them with the sizes in their committed LEF views, on the commit that added them.
+
+=======================================  =========  =========================================================================================  ==================
+Cell                                     Used in    Contents                                                                                   Size
+=======================================  =========  =========================================================================================  ==================
+mos_mirror_pmos_reference_core           reference  PMOS, 11 x 10/5 um                                                                         77.28 by 15.06 um
+mos_mirror_pmos_reference_twin           reference  PMOS, 6 x 10/5 um                                                                          50.38 by 15.06 um
+mos_mirror_pmos_reference_tail           reference  PMOS, 14 x 10/5 um                                                                         93.42 by 15.06 um
+mos_mirror_pmos_reference_feed           reference  PMOS, 2 x 10/5 um                                                                          28.86 by 15.06 um
+mos_mirror_pmos_reference_unit           reference  PMOS, 1 x 10/5 um                                                                          23.48 by 15.06 um
+mos_mirror_pmos_reference_floor          reference  PMOS, 4 x 10/5 um                                                                          39.62 by 15.06 um
+mos_mirror_pmos_reference_correction     reference  PMOS, 1 x 4/5 um                                                                           23.48 by 9.06 um
+mos_mirror_pmos_reference_kick           reference  PMOS, 2 x 10/0.5 um                                                                        10.86 by 15.06 um
+mos_mirror_pmos_reference_shield         reference  PMOS, 8 x 10/0.5 um                                                                        16.14 by 15.06 um
+mos_mirror_nmos_reference_input          reference  NMOS, 2 x 4/10 um                                                                          47.68 by 8.5 um
+mos_mirror_nmos_reference_tail           reference  NMOS, 4 x 4/10 um                                                                          68.44 by 8.5 um
+mos_mirror_nmos_reference_output         reference  NMOS, 16 x 4/10 um                                                                         193 by 8.5 um
+mos_mirror_nmos_reference_sink_input     reference  NMOS, 1 x 2/1 um                                                                           10.3 by 6.5 um
+mos_mirror_nmos_reference_sink_output    reference  NMOS, 16 x 3.7/1 um                                                                        31 by 8.2 um
+mos_mirror_nmos_reference_weak           reference  NMOS, 1 x 0.3/10 um                                                                        37.3 by 5.86 um
+mos_mirror_nmos_reference_weak_triple    reference  NMOS, 3 x 0.3/10 um                                                                        58.06 by 5.86 um
+rppd_array_reference_core                reference  RC 7.135 kohm, 1.5 um wide                                                                 10.16 by 50.575 um
+rppd_array_reference_flat                reference  RF 182 kohm, 0.5 um wide                                                                   16.16 by 59.41 um
+rppd_array_follower_divider              follower   SETTOP 156 kohm, SETBOTTOM 104 kohm, SENSETOP 156 kohm, SENSEBOTTOM 104 kohm, 0.5 um wide  35.66 by 75.01 um
+rppd_array_follower_zero                 follower   ZERO 0.8 kohm, 0.5 um wide                                                                 7.16 by 10.95 um
+rppd_array_follower_floor                follower   FLOOR 36.3 kohm, 0.5 um wide                                                               8.66 by 44.315 um
+cmim_array_follower_divider              follower   0.3 pF, 2 by 1 units of 9.95 um                                                            21.7 by 11.15 um
+cmim_array_follower_gate                 follower   0.364 pF, 2 by 1 units of 10.96 um                                                         23.72 by 12.16 um
+cmim_array_follower_miller               follower   4.95 pF, 2 by 2 units of 28.67 um                                                          59.14 by 59.14 um
+mos_mirror_pmos_follower_input           follower   PMOS pair, 2 units of 4 x 3.5/0.5 um a side                                                32.36 by 8.59 um
+mos_mirror_nmos_follower_load            follower   NMOS pair, 2 units of 1 x 4/4 um a side                                                    36.34 by 8.5 um
+mos_mirror_nmos_follower_copy            follower   NMOS pair, 2 units of 1 x 2/4 um a side                                                    36.34 by 7.86 um
+mos_mirror_pmos_follower_k1              follower   PMOS 1:1, 2 units of 1 x 6.4/1 um a side                                                   19.52 by 11.46 um
+mos_mirror_nmos_follower_cascode         follower   NMOS, 1 x 2/0.5 um                                                                         8.8 by 6.5 um
+mos_mirror_pmos_follower_drive           follower   PMOS, 16 x 10/0.25 um                                                                      18.68 by 15.06 um
+mos_mirror_nmos_follower_replica         follower   NMOS pair, 2 units of 1 x 5/0.5 um a side                                                  15.34 by 9.5 um
+mos_mirror_pmos_follower_boost_in        follower   PMOS, 1 x 3.5/0.5 um                                                                       9.98 by 8.56 um
+mos_mirror_pmos_follower_boost           follower   PMOS, 16 x 5/0.5 um                                                                        23.18 by 10.06 um
+mos_mirror_pmos_follower_limit_ref       follower   PMOS, 1 x 2/1 um                                                                           11.48 by 7.06 um
+mos_mirror_pmos_follower_limit           follower   PMOS, 10 x 2/1 um                                                                          23.9 by 7.06 um
+mos_mirror_pmos_detector_load            detector   PMOS, 2 x 1.5/0.8 um                                                                       12.06 by 6.59 um
+mos_mirror_pmos_detector_output          detector   PMOS, 8 x 1.5/0.8 um                                                                       19.14 by 6.59 um
+mos_mirror_pmos_detector_cascode_load    detector   PMOS, 2 x 2/0.5 um                                                                         10.86 by 7.06 um
+mos_mirror_pmos_detector_cascode_output  detector   PMOS, 8 x 2/0.5 um                                                                         16.14 by 7.06 um
+mos_mirror_pmos_detector_bias            detector   PMOS, 1 x 0.5/4 um                                                                         20.48 by 6.42 um
+mos_mirror_nmos_detector_bias            detector   NMOS, 1 x 2.5/2 um                                                                         13.3 by 7 um
+mos_mirror_nmos_detector_pair            detector   NMOS pair, 2 units of 4 x 2.5/2 um a side                                                  67.18 by 7.86 um
+mos_mirror_nmos_detector_cascode_input   detector   NMOS, 6 x 10/2 um                                                                          25.2 by 14.5 um
+mos_mirror_nmos_detector_cascode_output  detector   NMOS, 4 x 10/2 um                                                                          20.44 by 14.5 um
+mos_mirror_nmos_detector_cascode_bias    detector   NMOS, 1 x 1.5/4 um                                                                         19.3 by 6.03 um
+mos_mirror_pmos_detector_copy            detector   PMOS, 1 x 1.5/0.8 um                                                                       10.88 by 6.59 um
+=======================================  =========  =========================================================================================  ==================

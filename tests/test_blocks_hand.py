@@ -31,8 +31,8 @@ def found(table: registry.Table) -> block.Blocks:
 # Detector
 # ----------------------------------------------------------------------------
 
-# The PMOS mirror read 0.14 % high at typ on the commit that added this test,
-# and the whole stage with its NMOS sink 1.0 % high.
+# The PMOS mirror read 0.21 % high at typ on the commit that added this test,
+# and the whole stage with its NMOS sink 0.07 % high.
 def test_k_mirror_against_its_drawn_widths(found: block.Blocks, table: registry.Table, tmp_path: Path) -> None:
     detector = found["gavbias_detector"]
     assert isinstance(detector, Detector)
@@ -58,8 +58,8 @@ def follower_typ(tmp_path_factory: pytest.TempPathFactory) -> dict[str, float]:
     return read_figures(simulate(deck, tmp_path_factory.mktemp("follower")), FOLLOWER)
 
 
-# At typ the bench gave 0.653 MHz against 0.692 MHz by hand, and 74.7 dB
-# against 75.1 dB, on the commit that added these tests.
+# At typ the bench gave 0.638 MHz against 0.689 MHz by hand, and 67.1 dB
+# against 67.4 dB, on the commit that added these tests.
 def test_unity_gain_against_gm1_over_cc(follower_typ: dict[str, float], found: block.Blocks,
                                         table: registry.Table) -> None:
     follower = found["gavbias_follower"]

@@ -11,6 +11,7 @@ import sys
 from pathlib import Path
 
 from gavbias.blocks.benches import BENCHES
+from gavbias.blocks.devices import Count, NetlistError, count
 from gavbias.blocks.runs import Results, RunError, collect, load_hand, simulate
 from gavbias.blocks.tables import document
 
@@ -38,6 +39,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--sizes", type=Path, default=SIZES, help="sizes file of make sizing")
     parser.add_argument("--out", type=Path, default=Path("build/blocks"), help="run folders")
     parser.add_argument("--doc", type=Path, default=DOC, help="generated part of the datasheet")
+    parser.add_argument("--built", type=Path, default=Path("build"), help="folder of the built cells")
     parser.add_argument("--cores", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--signoff", default="signoff")
     parser.add_argument("--reuse", action="store_true", help="read the runs already in --out")
@@ -56,8 +58,16 @@ def main(argv: list[str] | None = None) -> int:
             if not arguments.reuse:
                 simulate(BENCHES[name], arguments.out, arguments.cores, arguments.signoff)
             all_results.append(collect(BENCHES[name], arguments.out, hand))
-        text = document(all_results, describe_run(arguments.signoff))
-    except RunError as error:
+        counts: dict[str, Count] = {}
+        for results in all_results:
+            cell = results.bench.cell
+            try:
+                netlist = (arguments.built / cell / f"{cell}.spice").read_text()
+            except OSError:
+                raise RunError(f"{arguments.built / cell}: no netlist of {cell}, run make") from None
+            counts[cell] = count(netlist, cell)
+        text = document(all_results, describe_run(arguments.signoff), counts)
+    except (RunError, NetlistError, ValueError) as error:
         print(f"gavbias.blocks: {error}", file=sys.stderr)
         return 1
 

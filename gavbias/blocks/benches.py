@@ -51,8 +51,8 @@ REFERENCE = Bench(
         Figure("rep_floor_err_pct", "REP at 0.3 V against REP at 0.9 V", "%", None, "in regulation at the floor"),
         Figure("line_pct_v",        "REP line sensitivity, 1.08 to 1.32 V", "%/V", None, "spike 0.68"),
         Figure("own_ua",            "own supply current",               "uA", None, "about 19 at typ"),
-        Figure("startup_vdd_us",    "start-up, VDD ramped last",        "us", Target(None, 10.0, "section 3")),
-        Figure("startup_vcc_us",    "start-up, VCC ramped last",        "us", Target(None, 10.0, "section 3")),
+        Figure("startup_vdd_us",    "start-up, VDD ramped last",        "us", Target(None, 10.0, "startup row")),
+        Figure("startup_vcc_us",    "start-up, VCC ramped last",        "us", Target(None, 10.0, "startup row")),
     ),
     samples = (
         Figure("rep_ua",  "(1 - g) IQ / M sunk at REP", "uA", None, "spike 2.4 % sigma"),

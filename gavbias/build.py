@@ -9,6 +9,8 @@ import os
 import shutil
 import subprocess
 import tempfile
+from collections.abc import Iterator
+from contextlib import contextmanager
 from pathlib import Path
 
 from gavbias.cells import block, registry
@@ -38,23 +40,29 @@ def build(names: list[str], out: Path, table: registry.Table) -> None:
                 raise BuildError(f"{name} holds {child.cell}, which is not built in {out} yet")
 
     for name, (netlist, layout) in views.items():
-        out.mkdir(parents=True, exist_ok=True)
-        staging = Path(tempfile.mkdtemp(prefix=f".{name}.", dir=out))
-        staging.chmod(0o755)
-        try:
+        with staged(out, name) as staging:
             (staging / f"{name}.spice").write_text(netlist)
             (staging / "plan.json").write_text(layout.to_json())
             draw(staging / "plan.json", staging / f"{name}.gds", staging / "abstract.json", out)
             abstract = json.loads((staging / "abstract.json").read_text())
             (staging / f"{name}.lef").write_text(write_lef(abstract))
 
-            final = out / name
-            if final.exists():
-                shutil.rmtree(final)
-            staging.rename(final)
-        finally:
-            if staging.exists():
-                shutil.rmtree(staging)
+
+@contextmanager
+def staged(out: Path, name: str) -> Iterator[Path]:
+    """A folder that replaces out/name whole once the block ends, or leaves nothing on an error."""
+    out.mkdir(parents=True, exist_ok=True)
+    staging = Path(tempfile.mkdtemp(prefix=f".{name}.", dir=out))
+    staging.chmod(0o755)
+    try:
+        yield staging
+        final = out / name
+        if final.exists():
+            shutil.rmtree(final)
+        staging.rename(final)
+    finally:
+        if staging.exists():
+            shutil.rmtree(staging)
 
 
 def draw(plan: Path, gds: Path, abstract: Path, built: Path) -> None:
@@ -91,15 +99,5 @@ def build_blocks(names: list[str], out: Path, table: registry.Table, blocks: blo
 
     netlists = {name: block.netlist(blocks[name], table) for name in names}
     for name, netlist in netlists.items():
-        out.mkdir(parents=True, exist_ok=True)
-        staging = Path(tempfile.mkdtemp(prefix=f".{name}.", dir=out))
-        staging.chmod(0o755)
-        try:
+        with staged(out, name) as staging:
             (staging / f"{name}.spice").write_text(netlist)
-            final = out / name
-            if final.exists():
-                shutil.rmtree(final)
-            staging.rename(final)
-        finally:
-            if staging.exists():
-                shutil.rmtree(staging)

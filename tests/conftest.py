@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from gavbias.cells import registry
+from gavbias.cells import block, blocks, registry
 from tables import SHIPPED, Rows, TableWriter, shipped_rows, table_text
 
 
@@ -29,3 +29,9 @@ def write_table(tmp_path: Path) -> TableWriter:
 @pytest.fixture(scope="session")
 def table() -> registry.Table:
     return registry.load_table()
+
+
+@pytest.fixture(scope="session")
+def found(table: registry.Table) -> block.Blocks:
+    """The core's cells of the block table, checked against the built sizes."""
+    return block.load_blocks(blocks.KINDS, table, block.load_sizes(block.SIZES))

@@ -6,36 +6,10 @@ import re
 
 import pytest
 
-from gavbias.cells import block, blocks, registry
+from gavbias.blocks.devices import subcircuits
+from gavbias.cells import block, registry
 
 KIT_DEVICES = re.compile(r"\b(sg13_lv_nmos|sg13_lv_pmos|sg13_hv_nmos|sg13_hv_pmos|npn13G2\w*|rppd|rsil|rhigh|cap_cmim)\b")
-
-
-@pytest.fixture(scope="module")
-def table() -> registry.Table:
-    return registry.load_table()
-
-
-@pytest.fixture(scope="module")
-def found(table: registry.Table) -> block.Blocks:
-    return block.load_blocks(blocks.KINDS, table, block.load_sizes(block.SIZES))
-
-
-def subcircuits(text: str) -> dict[str, list[str]]:
-    """Instance lines of every subcircuit of a netlist, by name."""
-    bodies: dict[str, list[str]] = {}
-    current: list[str] | None = None
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            current = bodies.setdefault(words[1], [])
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current is not None:
-            current.append(line)
-    return bodies
 
 
 def test_every_block_of_the_table_is_built_by_make(found: block.Blocks) -> None:
@@ -46,8 +20,8 @@ def test_every_block_of_the_table_is_built_by_make(found: block.Blocks) -> None:
 def test_a_block_holds_only_primitive_subcircuits(name: str, found: block.Blocks, table: registry.Table) -> None:
     bodies = subcircuits(block.netlist(found[name], table))
     assert list(bodies)[-1] == name
-    for line in bodies[name]:
-        words = line.split()
+    for words in bodies[name]:
+        line = " ".join(words)
         assert words[0].upper().startswith("X"), f"{name}: {line} is no subcircuit instance"
         assert words[-1] in table, f"{name}: {line} names no primitive cell"
         assert words[-1] in bodies, f"{name}: {words[-1]} is not written in the same file"

@@ -10,21 +10,11 @@ import pytest
 from copies import cut_deck, simulate
 from gavbias import kit
 from gavbias.blocks.figures import read_figures
-from gavbias.cells import block, blocks, registry
+from gavbias.cells import block, registry
 from gavbias.cells.cmim_array import CmimArray
 from gavbias.cells.detector import Detector, mirror_ratio
 from gavbias.cells.follower import Follower
 from gavbias.cells.reference import thermal_voltage
-
-
-@pytest.fixture(scope="module")
-def table() -> registry.Table:
-    return registry.load_table()
-
-
-@pytest.fixture(scope="module")
-def found(table: registry.Table) -> block.Blocks:
-    return block.load_blocks(blocks.KINDS, table, block.load_sizes(block.SIZES))
 
 
 # ----------------------------------------------------------------------------

@@ -140,13 +140,17 @@ def require_near(block: str, what: str, drawn: float, wanted: float, tolerance: 
 Blocks = dict[str, BlockParameters]
 
 
-def load_sizes(path: Path = SIZES) -> dict[str, object]:
+def read_toml(path: Path, what: str) -> dict[str, Any]:
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except OSError as error:
-        raise ParameterError(str(path), "file", "unreadable", f"the sizes file of make sizing ({error.strerror})") from None
+        raise ParameterError(str(path), "file", "unreadable", f"{what} ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise ParameterError(str(path), "file", "garbled", f"TOML ({error})") from None
+
+
+def load_sizes(path: Path = SIZES) -> dict[str, object]:
+    data = read_toml(path, "the sizes file of make sizing")
     sizes = data.get("sizes")
     if not isinstance(sizes, dict):
         raise ParameterError(str(path), "sizes", "missing", "a [sizes] table")
@@ -156,12 +160,7 @@ def load_sizes(path: Path = SIZES) -> dict[str, object]:
 def load_blocks(kinds: Mapping[str, type[BlockParameters]], table: registry.Table,
                 sizes: Mapping[str, object], path: Path = BLOCKS) -> Blocks:
     """Every block of the file, each validated against the instance table and the sizes."""
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise ParameterError(str(path), "file", "unreadable", f"a readable block table ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ParameterError(str(path), "file", "garbled", f"TOML ({error})") from None
+    data = read_toml(path, "a readable block table")
 
     blocks: Blocks = {}
     for row in data.get("block", []):

@@ -112,7 +112,7 @@ pytest:
 typecheck:
 	$(PYTHON) -m mypy --strict gavbias
 
-signoff: $(CELLS)
+signoff: $(CELLS) $(BLOCKS)
 	$(SIGNOFF) run signoff/primitives.toml
 
 clean:

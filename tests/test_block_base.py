@@ -2,14 +2,15 @@
 # test_block_base.py  block table, sizes and netlist refusals
 # ============================================================================
 
+import dataclasses
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import pytest
 
-from gavbias.cells import block, registry
+from gavbias.cells import block, blocks, registry
 from gavbias.cells.block import BlockParameters, Part, load_blocks, load_sizes, role, size
-from gavbias.cells.mos_mirror import MosMirror
+from gavbias.cells.mos_mirror import MosMirror, MosSingle
 from gavbias.cells.rppd_array import RppdArray
 from gavbias.errors import ParameterError
 
@@ -99,3 +100,34 @@ def test_a_missing_sizes_file_is_refused(tmp_path: Path) -> None:
     (tmp_path / "bad.toml").write_text("[sizes\n")
     with pytest.raises(ParameterError, match="garbled"):
         load_sizes(tmp_path / "bad.toml")
+
+
+# ----------------------------------------------------------------------------
+# Drawn ratios of single devices
+# ----------------------------------------------------------------------------
+
+def test_finger_ratio_of_two_single_devices() -> None:
+    table = registry.load_table()
+    assert block.finger_ratio("cell", table, "mos_mirror_pmos_detector_output", "mos_mirror_pmos_detector_load") == 4.0
+    with pytest.raises(ParameterError, match="single-form"):
+        block.finger_ratio("cell", table, "mos_mirror_nmos_detector_pair", "mos_mirror_pmos_detector_load")
+    with pytest.raises(ParameterError, match="finger width"):
+        block.finger_ratio("cell", table, "mos_mirror_pmos_detector_output", "mos_mirror_pmos_detector_cascode_load")
+
+
+def test_a_detector_output_of_the_wrong_ratio_is_refused() -> None:
+    table = registry.load_table()
+    output = table["mos_mirror_pmos_detector_output"]
+    assert isinstance(output, MosSingle)
+    table["mos_mirror_pmos_detector_output"] = dataclasses.replace(output, unit_fingers=7)
+    with pytest.raises(ParameterError, match="3.5 times"):
+        block.load_blocks(blocks.KINDS, table, load_sizes(block.SIZES))
+
+
+def test_a_reference_twin_of_the_wrong_finger_count_is_refused() -> None:
+    table = registry.load_table()
+    twin = table["mos_mirror_pmos_reference_twin"]
+    assert isinstance(twin, MosSingle)
+    table["mos_mirror_pmos_reference_twin"] = dataclasses.replace(twin, unit_fingers=twin.unit_fingers + 1)
+    with pytest.raises(ParameterError, match="REP over TWIN"):
+        block.load_blocks(blocks.KINDS, table, load_sizes(block.SIZES))

@@ -12,9 +12,11 @@ from gavbias import kit
 from gavbias.blocks.figures import read_figures
 from gavbias.cells import block, registry
 from gavbias.cells.cmim_array import CmimArray
-from gavbias.cells.detector import Detector, mirror_ratio
+from gavbias.cells.block import finger_ratio
+from gavbias.cells.detector import Detector
 from gavbias.cells.follower import Follower
-from gavbias.cells.reference import thermal_voltage
+from gavbias.cells.reference import NOMINAL_K
+from gavbias.sizing.npn import thermal_voltage
 
 
 # ----------------------------------------------------------------------------
@@ -26,7 +28,7 @@ from gavbias.cells.reference import thermal_voltage
 def test_k_mirror_against_its_drawn_widths(found: block.Blocks, table: registry.Table, tmp_path: Path) -> None:
     detector = found["gavbias_detector"]
     assert isinstance(detector, Detector)
-    drawn = mirror_ratio(table, detector.output, detector.load)
+    drawn = finger_ratio(detector.name, table, detector.output, detector.load)
     assert drawn == pytest.approx(4.0)
 
     log = simulate(cut_deck("detector", "Node A pole"), tmp_path)
@@ -80,6 +82,6 @@ def test_core_current_against_nf_vt_ln_8_over_its_resistor(tmp_path: Path) -> No
     log = simulate(cut_deck("reference", "line sensitivity of REP"), tmp_path)
     figures = read_figures(log, ["core_ua", "branch_ua", "core_r_ohm"])
     ratio = 8.0 * figures["core_ua"] / figures["branch_ua"]
-    hand = kit.NPN_NF * thermal_voltage() * math.log(ratio) / figures["core_r_ohm"] * 1e6
+    hand = kit.NPN_NF * thermal_voltage(NOMINAL_K) * math.log(ratio) / figures["core_r_ohm"] * 1e6
     assert figures["branch_ua"] == pytest.approx(hand, rel=0.03)
     assert 1.0 < figures["core_ua"] / figures["branch_ua"] < 1.1

@@ -40,6 +40,13 @@ def test_a_garbled_figure_fails(value: str) -> None:
         read_figures(f"rep_ua = {value}\n", ["rep_ua"])
 
 
+@pytest.mark.parametrize("line", ["Error: no such vector nonexistent", "error: RHS invalid",
+                                  "doAnalyses: TRAN:  Timestep too small", "run simulation(s) aborted"])
+def test_a_log_with_an_ngspice_error_fails(line: str) -> None:
+    with pytest.raises(FigureError, match="ngspice reports"):
+        read_figures(LOG + line + "\n", ["rep_ua", "twin_ua"])
+
+
 def test_a_run_without_its_log_fails(tmp_path: Path) -> None:
     with pytest.raises(FigureError, match="no log"):
         read_run(tmp_path, ["rep_ua"])

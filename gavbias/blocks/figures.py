@@ -9,7 +9,8 @@ import re
 from collections.abc import Iterable
 from pathlib import Path
 
-LINE = re.compile(r"^\s*(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>\S+)\s*$")
+LINE  = re.compile(r"^\s*(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>\S+)\s*$")
+FAULT = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small", re.IGNORECASE)
 
 
 class FigureError(ValueError):
@@ -17,9 +18,15 @@ class FigureError(ValueError):
 
 
 def read_figures(text: str, names: Iterable[str], where: str = "log") -> dict[str, float]:
-    """The finite value of every figure named, each printed exactly once as 'name = value'."""
+    """The finite value of every figure named, each printed exactly once as 'name = value'.
+
+    signoff sim ends with status 0 when ngspice reports an error in one run, and figures
+    printed before the error would still read well, so any error line fails the log.
+    """
     given: dict[str, list[str]] = {}
     for line in text.splitlines():
+        if FAULT.search(line):
+            raise FigureError(f"{where}: ngspice reports {line.strip()!r}")
         match = LINE.match(line)
         if match:
             given.setdefault(match.group("name"), []).append(match.group("value"))

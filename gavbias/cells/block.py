@@ -14,6 +14,7 @@ from typing import Any, ClassVar
 
 from gavbias.cells import registry
 from gavbias.cells.guard_ring import GuardRing
+from gavbias.cells.mos_mirror import MosSingle
 from gavbias.cells.parameters import CellParameters
 from gavbias.errors import ParameterError
 from gavbias.writers.spice import Instance, Subcircuit, write_subcircuit
@@ -131,6 +132,26 @@ def require_near(block: str, what: str, drawn: float, wanted: float, tolerance: 
     """Refuse a drawn value that lies further than tolerance, a fraction, from the sized one."""
     if not abs(drawn / wanted - 1.0) <= tolerance:
         raise ParameterError(block, what, f"{drawn:.6g}", f"within {tolerance:.1%} of the sized {wanted:.6g}")
+
+
+def single(block: str, table: registry.Table, name: str) -> MosSingle:
+    cell = table[name]
+    if not isinstance(cell, MosSingle):
+        raise ParameterError(block, name, name, "a single-form mos_mirror cell")
+    return cell
+
+
+def require_same_finger(block: str, table: registry.Table, name: str, like: str) -> None:
+    """Refuse a single device whose finger differs from that of like in width, length or polarity."""
+    cell, other = single(block, table, name), single(block, table, like)
+    if (cell.polarity, cell.unit_width, cell.unit_length) != (other.polarity, other.unit_width, other.unit_length):
+        raise ParameterError(block, name, name, f"the finger width, length and polarity of {like}")
+
+
+def finger_ratio(block: str, table: registry.Table, output: str, load: str) -> float:
+    """Fingers of output over those of load, two single devices of one finger."""
+    require_same_finger(block, table, output, load)
+    return single(block, table, output).unit_fingers / single(block, table, load).unit_fingers
 
 
 # ----------------------------------------------------------------------------

@@ -8,10 +8,10 @@ from dataclasses import dataclass, field
 from typing import ClassVar
 
 from gavbias.cells import registry
-from gavbias.cells.block import BlockParameters, Part, require_near, role, size
+from gavbias.cells.block import BlockParameters, Part, finger_ratio, require_near, role, size
 from gavbias.cells.cmim_array import CmimArray
 from gavbias.cells.guard_ring import GuardRing
-from gavbias.cells.mos_mirror import MosGroup, MosPair, MosSingle
+from gavbias.cells.mos_mirror import MosPair, MosSingle
 from gavbias.cells.npn_array import NpnArray
 from gavbias.cells.rppd_array import RppdArray
 from gavbias.errors import ParameterError
@@ -111,28 +111,9 @@ class Detector(BlockParameters):
             raise ParameterError(self.name, "devices", self.devices,
                                  f"{self.fingers:g} fingers of Nx {self.emitters:g} a device, as sized")
 
-        require_ratio(self.name, table, self.output, self.load, self.k)
-        require_ratio(self.name, table, self.load, self.sink_copy, 2.0)
-        require_ratio(self.name, table, self.output_cascode, self.load_cascode, self.k)
+        for output, load, ratio in ((self.output, self.load, self.k), (self.load, self.sink_copy, 2.0),
+                                    (self.output_cascode, self.load_cascode, self.k)):
+            drawn = finger_ratio(self.name, table, output, load)
+            if abs(drawn - ratio) > 1e-9:
+                raise ParameterError(self.name, output, f"{drawn:g} times {load}", f"{ratio:g} times {load}")
 
-
-def gate_width(cell: MosGroup) -> float:
-    return cell.unit_width * cell.unit_fingers
-
-
-def require_ratio(block: str, table: registry.Table, output: str, load: str, ratio: float) -> None:
-    """Output over load by drawn width, at one finger width and length."""
-    out, into = table[output], table[load]
-    assert isinstance(out, MosGroup) and isinstance(into, MosGroup)
-    if (out.polarity, out.unit_width, out.unit_length) != (into.polarity, into.unit_width, into.unit_length):
-        raise ParameterError(block, output, output, f"the finger width, length and polarity of {load}")
-    drawn = gate_width(out) / gate_width(into)
-    if abs(drawn - ratio) > 1e-9:
-        raise ParameterError(block, output, f"{drawn:g} times {load}", f"k = {ratio:g} times {load}")
-
-
-def mirror_ratio(table: registry.Table, output: str, load: str) -> float:
-    """Drawn width of output over that of load."""
-    out, into = table[output], table[load]
-    assert isinstance(out, MosGroup) and isinstance(into, MosGroup)
-    return gate_width(out) / gate_width(into)

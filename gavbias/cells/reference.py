@@ -10,22 +10,19 @@ from typing import ClassVar
 
 from gavbias import kit
 from gavbias.cells import registry
-from gavbias.cells.block import BlockParameters, Part, require_near, role, size
+from gavbias.cells.block import (BlockParameters, Part, finger_ratio, require_near, require_same_finger,
+                                 role, single, size)
 from gavbias.cells.guard_ring import GuardRing
-from gavbias.cells.mos_mirror import MosGroup, MosPair, MosSingle
+from gavbias.cells.mos_mirror import MosPair, MosSingle
 from gavbias.cells.npn_array import NpnCore
 from gavbias.cells.rppd_array import RppdArray
 from gavbias.errors import ParameterError
+from gavbias.sizing.corners import KELVIN_OFFSET, NOMINAL_CELSIUS
+from gavbias.sizing.npn import thermal_voltage
 
-BOLTZMANN   = 1.380649e-23
-CHARGE      = 1.602176634e-19
-NOMINAL_K   = 300.15
-CORE_RATIO  = 8
+CORE_RATIO    = 8
+NOMINAL_K     = NOMINAL_CELSIUS + KELVIN_OFFSET
 LAW_TOLERANCE = 0.05     # core resistor's IQ / M against the sized one, the bend correction left out
-
-
-def thermal_voltage(kelvin: float = NOMINAL_K) -> float:
-    return BOLTZMANN * kelvin / CHARGE
 
 
 # ----------------------------------------------------------------------------
@@ -90,7 +87,7 @@ class Reference(BlockParameters):
 
             # The follower puts Vbe - Vgs across the resistor, a current that falls with
             # temperature. A part finger of it into the one-unit diode cancels the slope of nf.
-            Part("XFOLLOWER",     self.replica_input,         ("falling", "one", "drop", "VSS")),
+            Part("XFOLLOWER",     self.replica_input,    ("falling", "one", "drop", "VSS")),
             Part("XFALLING_R",    self.falling_resistor, ("drop", "VSS", "VSS")),
             Part("XFALLING",      self.feed,             ("falling", "falling", "VDD", "VDD")),
             Part("XCORRECTION",   self.correction,       ("one", "falling", "VDD", "VDD")),
@@ -115,8 +112,8 @@ class Reference(BlockParameters):
             # replica sink, its feed shielded so that its drain tracks the one-unit diode
             Part("XREP_FEED",     self.feed,             ("feed", "gate", "VDD", "VDD")),
             Part("XREP_SHIELD",   self.shield,           ("cascode", "drop", "feed", "VDD")),
-            Part("XREP_UPPER",    self.replica_input,         ("cascode", "cascode", "mirror", "VSS")),
-            Part("XREP_LOWER",    self.replica_input,         ("mirror", "mirror", "VSS", "VSS")),
+            Part("XREP_UPPER",    self.replica_input,    ("cascode", "cascode", "mirror", "VSS")),
+            Part("XREP_LOWER",    self.replica_input,    ("mirror", "mirror", "VSS", "VSS")),
             Part("XREP_CASCODE",  self.replica_output,   ("REP", "cascode", "middle", "VSS")),
             Part("XREP_OUTPUT",   self.replica_output,   ("middle", "mirror", "VSS", "VSS")),
 
@@ -135,11 +132,11 @@ class Reference(BlockParameters):
         copies = (self.feed, self.unit, self.twin, self.tail)
         for name in copies:
             require_same_finger(self.name, table, name, self.core_source)
-        require_same_finger(self.name, table, self.replica_output, self.replica_input)
 
         # REP over TWIN by finger count, (1 - g) over g / k
-        replica = fingers(table, self.feed) * fingers(table, self.replica_output) / fingers(table, self.replica_input)
-        drawn = replica / fingers(table, self.twin)
+        replica = (single(self.name, table, self.feed).unit_fingers
+                   * finger_ratio(self.name, table, self.replica_output, self.replica_input))
+        drawn = replica / single(self.name, table, self.twin).unit_fingers
         wanted = (1.0 - self.g) * self.k / self.g
         if abs(drawn / wanted - 1.0) > 1e-9:
             raise ParameterError(self.name, "twin", f"REP over TWIN of {drawn:g} by fingers",
@@ -148,19 +145,7 @@ class Reference(BlockParameters):
         # IQ / M that the core resistor gives at 27 C by nf VT ln 8
         resistor = table[self.core_resistor]
         assert isinstance(resistor, RppdArray)
-        branch = kit.NPN_NF * thermal_voltage() * math.log(CORE_RATIO) / resistor.nominal(resistor.resistors.names()[0])
-        law = branch / fingers(table, self.core_source) * replica / (1.0 - self.g)
+        delta_vbe = kit.NPN_NF * thermal_voltage(NOMINAL_K) * math.log(CORE_RATIO)
+        branch = delta_vbe / resistor.nominal(resistor.resistors.names()[0])
+        law = branch / single(self.name, table, self.core_source).unit_fingers * replica / (1.0 - self.g)
         require_near(self.name, f"IQ / M of {self.core_resistor}", law, self.iq_typ / self.m, LAW_TOLERANCE)
-
-
-def fingers(table: registry.Table, name: str) -> int:
-    cell = table[name]
-    assert isinstance(cell, MosGroup)
-    return cell.unit_fingers * len(cell.order())
-
-
-def require_same_finger(block: str, table: registry.Table, name: str, like: str) -> None:
-    cell, other = table[name], table[like]
-    assert isinstance(cell, MosGroup) and isinstance(other, MosGroup)
-    if (cell.polarity, cell.unit_width, cell.unit_length) != (other.polarity, other.unit_width, other.unit_length):
-        raise ParameterError(block, name, name, f"the finger width, length and polarity of {like}")

@@ -28,9 +28,9 @@ The plan does not say in which cell every device sits. The output stage's 50 uA 
 2. gavbias_reference
 ====================
 
-The core is guard_ring_reference, one npn13G2 unit centred among eight. The unit is diode-connected at node one, the eight at node eight, and the core resistor of 7.135 kohm runs from node top to node eight. Two PMOS sources of eleven 10/5 um fingers feed one and top from the gate line, 8.0 uA each at typ. The op-amp is mos_mirror_nmos_reference_pair with its gates on one and top and a PMOS load of two core fingers a side. Its tail copies the replica sink's input, so each load finger carries a core finger's current at every corner and the op-amp has no systematic offset.
+The core is guard_ring_reference, one npn13G2 unit centred among eight. The unit is diode-connected at node one, the eight at node eight, and the core resistor of 7.135 kohm runs from node top to node eight. Two PMOS sources of eleven 10/5 um fingers feed one and top from the gate line, 8.0 uA each at typ (section 6). The op-amp is mos_mirror_nmos_reference_pair with its gates on one and top and a PMOS load of two core fingers a side. Its tail copies the replica sink's input, so each load finger carries a core finger's current at every corner and the op-amp has no systematic offset.
 
-The HBT model's temperature coefficient of nf bends the PTAT law by about 1 % at each end of the temperature range. An NMOS follower on node one puts Vbe less its Vgs across seven 26 kohm rppd units, a current that falls with temperature, and a part finger of it, about 5 % of the branch, is injected into the one-unit diode. That raises the current ratio of the delta-Vbe more at -40 C than at 85 C and cancels the slope. Because the injection acts through the logarithm of the ratio, a 10 % error of it moves IQ / M by only about 0.25 %.
+The HBT model's temperature coefficient of nf bent the PTAT law by about 1 % at each end of the temperature range in the reference spike (gavbias design review, RF1). An NMOS follower on node one puts Vbe less its Vgs across seven 26 kohm rppd units, a current that falls with temperature, and a part finger of it, about 5 % of the branch, is injected into the one-unit diode. That raises the current ratio of the delta-Vbe more at -40 C than at 85 C and cancels the slope. Because the injection acts through the logarithm of the ratio, a 10 % error of it moves IQ / M by only about 0.25 % by hand.
 
 The start-up branch senses a one-finger PMOS copy of the gate line against two weak 0.3/10 um NMOS sinks whose gates sit on the op-amp's load node. While the core is dead the load carries no current, the weak sinks hold the sense node low, and a PMOS kick drives an NMOS diode whose mirror pulls the gate line down. Once the load conducts, the sense node rises to VDD and the kick stops. The weak sinks return their leakage into node one and node top in the ratio 3 to 1, where its effects on the PTAT law cancel at 1.32 V and 85 C.
 
@@ -41,7 +41,7 @@ The generator checks that every PMOS copy has the core source's finger, that REP
 3. gavbias_follower
 ===================
 
-Each input reaches its side of the PMOS pair through a divider of 156 and 104 kohm, six and four units of 26 kohm, the longest rppd unit at 0.5 um, in one row. The hand sizing moved the dividers from the baseline's 240 and 160 kohm to halve their segments. A cmim of 0.3 pF across each upper resistor and 0.364 pF from each gate to VSS make a capacitive divider of the same ratio with the pair's own gate capacitance. The baseline's 31 fF across the upper resistor left the divider 0.8 dB low and 8 degrees ahead at 60 MHz against the kit's rppd model, and no single capacitor across the upper resistor reached 1 degree.
+Each input reaches its side of the PMOS pair through a divider of 156 and 104 kohm, six and four units of 26 kohm, the longest rppd unit at 0.5 um, in one row. The hand sizing moved the dividers from the baseline's 240 and 160 kohm to halve their segments. A cmim of 0.3 pF across each upper resistor and 0.364 pF from each gate to VSS make a capacitive divider of the same ratio with the pair's own gate capacitance. Figures of earlier designs in this section and the next come from runs made while the cells were designed, outside the project's runs. The baseline's 31 fF across the upper resistor left the divider 0.8 dB low and 8 degrees ahead at 60 MHz against the kit's rppd model, and no single capacitor across the upper resistor reached 1 degree.
 
 With the divider compensated, the pair's gate capacitance no longer sets the divider's pole, so the pair is 28/0.5 um a side in place of the baseline's 3.5/0.5 um. That halved the offset spread over the seeds and raised the transconductance 1.65 times, so the Miller capacitor is 4.95 pF in place of 3.9 pF. The pair drives two 8/4 um NMOS diodes, whose half-width copies pull the stage node down on the set-point side and, through a 1:1 PMOS mirror, up on the sense side. Two NMOS cascodes gated from FLOOR hold the copies at their diodes' drain voltage and keep the systematic offset within 1 mV at every corner.
 
@@ -54,7 +54,7 @@ The plan-size pair and output stage, mos_mirror_pmos_follower_pair and mos_mirro
 4. gavbias_detector
 ===================
 
-CDET couples RFIN to the far end of Rb, with its bottom plate on RFIN. Rb and RSH of rppd_array_detector attenuate the input to 0.6 at the QDET base, and RSH returns to TWIN, which the 2 pF of cmim_array_cb holds at RF ground, 33 ohm at 2.4 GHz. QDET and QDREF are the interleaved fingers of guard_ring_detector, QDREF diode-connected on TWIN.
+CDET couples RFIN to the far end of Rb, with its bottom plate on RFIN. Rb and RSH of rppd_array_detector attenuate the input to 0.6 at the QDET base, and RSH returns to TWIN, which the 2 pF of cmim_array_cb holds at RF ground, 33 ohm at 2.4 GHz by hand. QDET and QDREF are the interleaved fingers of guard_ring_detector, QDREF diode-connected on TWIN.
 
 QDET's collector is node A, the diode of a PMOS load of two 1.5/0.8 um fingers. The output of eight such fingers gives k = 4. A PMOS cascode of 2/0.5 um fingers stands over each, both on one gate that a PMOS diode sets one Vsg below VDD, so the load and the output see the same drain voltage whatever the sink does. The first design used mos_mirror_pmos_k4, whose output saw up to 0.45 V more drain voltage than its input and read up to 4.7 % high.
 
@@ -65,7 +65,7 @@ The generator checks CDET, Rb and RSH against the sizes within 1 %, the QDET and
 5. Benches
 ==========
 
-Each bench is a plain ngspice deck run by ``signoff sim signoff/gavbias_core.toml BENCH --schematic``. ``make blocks`` runs every bench at the five corners and over 30 seeds at typ and writes the tables of section 6. The table below gives what each bench holds ideal and the time of one run at typ on one core (signoff sim pinned to one core with taskset, on the commit that added these benches).
+Each bench is a plain ngspice deck run by ``signoff sim signoff/gavbias_core.toml BENCH --schematic``. ``make blocks`` runs every bench at the five corners and over 30 seeds at typ and writes the tables of section 6. The table below gives what each bench holds ideal and the time of one run at typ on one core (signoff sim pinned to one core with taskset, on commit 0f62724).
 
 =========  ==========================================================================================  ==============
 Bench      Ideal elements and conditions                                                               One run
@@ -96,15 +96,15 @@ The tables below are generated by ``make blocks`` (``python3 -m gavbias.blocks``
 
 A missed target is printed and does not fail a test, because the core's rows decide. Each miss below is given with its worst figure from the tables of section 6 and its reason.
 
-The follower's offset on the floor and just above it reaches -8.8 mV at fast_hot_low. On the floor the boost raises the tail up to five times, which lowers the PMOS mirror's diode voltage against the output stage's fixed gate voltage. Its sign lowers the averaged collector voltage, which raises the floored ratio slightly, and within 1 mV the offset holds from SP of about 0.45 V up to the quiescent set point.
+The follower's offset on the floor and just above it reaches -8.8 mV at fast_hot_low. On the floor the boost raises the tail up to five times, which lowers the PMOS mirror's diode voltage against the output stage's fixed gate voltage. Its sign lowers the averaged collector voltage, which raises the floored ratio slightly, and in a run of the cell's design outside the project's runs the offset stayed within 1 mV from SP of about 0.45 V up to the quiescent set point.
 
 The follower's output resistance at 1 MHz is 1128 ohm at slow_hot. The reference's SINK falls with temperature, 41 uA at slow_hot, and the output resistance cannot fall below about 1 over gm2 at that current. A SINK that does not fall at the hot corners would meet the target.
 
 The pole at node A is 57.3 MHz at fast_hot_low. The load finger that feeds the sink's cascode gate adds to node A's capacitance. A narrower finger leaves the cascode gate too slow to follow a step to the floor within 100 ns.
 
-Four figures without a target in the plan are weak. The reference's own supply current is 24.2 uA at typ against the plan's 19 uA, because the op-amp's tail was doubled to start with VDD last within about 5 us. The held floor level spreads from 0.27 to 0.38 V over the corners, because FLOOR, a current of Vbe less a Vgs over rppd, moves with the MOS corner. At the hot corners, where the ratio row allows a floor of about 0.32 V at most, it holds 0.27 and 0.32 V with 30 uA of clamp current, and with less clamp current it sits higher, because the clamp has no gain. The unity gain of the follower follows its PTAT tail, 25 % below the hand sizing at slow_cold_low and 17 % above it at fast_hot_low. The offset spread over the seeds is 3.5 mV at the set point, 1.5 % of IQ RL at typ, from the pair, its loads and the dividers.
+Four figures without a target in the plan are weak. The reference's own supply current is 24.2 uA at typ against the plan's 19 uA, because the op-amp's tail was doubled, in runs of the cell's design outside the project's runs, to start with VDD last within about 5 us. The held floor level spreads from 0.27 to 0.38 V over the corners, because FLOOR, a current of Vbe less a Vgs over rppd, moves with the MOS corner. At the hot corners, where the ratio row allows a floor of about 0.32 V at most, it holds 0.27 and 0.32 V with 30 uA of clamp current, and with less clamp current it sits higher, because the clamp has no gain. The unity gain of the follower follows its PTAT tail, 25 % below the hand sizing at slow_cold_low and 17 % above it at fast_hot_low. The offset spread over the seeds is 3.5 mV at the set point, 1.5 % of IQ RL at typ, from the pair, its loads and the dividers.
 
 8. Device count
 ===============
 
-The three cells hold 177 MOS instances, 104 of them dummies, 17 npn13G2, 56 rppd segments and 20 cmim units, about 1.5 ms a time point by the timing decks' figures, against 48 to 60 MOS in the plan's estimate. Every single-form device pays a one-finger dummy at each end of its row, and no primitive form holds several devices on one gate in one row with one pair of dummies. A version of the reference with 67 MOS instances was studied. It sensed an NMOS copy of the core current and made SINK from a follower over rppd, which departs from the plan, and it was not taken.
+The three cells hold 177 MOS instances, 104 of them dummies, 17 npn13G2, 56 rppd segments and 20 cmim units, about 1.5 ms a time point by the timing decks' figures, against 48 to 60 MOS in the plan's estimate. Every single-form device pays a one-finger dummy at each end of its row, and no primitive form holds several devices on one gate in one row with one pair of dummies. A version of the reference with 67 MOS instances was studied in runs outside the project's runs. It sensed an NMOS copy of the core current and made SINK from a follower over rppd, which departs from the plan, and it was not taken.

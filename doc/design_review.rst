@@ -407,7 +407,7 @@ The findings WR1 to WR5 were raised on the work items that follow the hand sizin
 11. Findings of the cell characterisation
 =========================================
 
-The reference, the follower and the detector were then built from the primitives at transistor level and run alone at the five corners and over 30 seeds at typ with ``make blocks``. The figures of this table come from those runs, which the datasheet "gavbias_core cells", section 6, lists in full.
+The reference, the follower and the detector were then built from the primitives at transistor level and run alone at the five corners and over 30 seeds at typ with ``make blocks``. The figures of the finished cells come from ``make blocks`` on commit 8a73ab0, which the datasheet "gavbias_core cells", section 6, lists in full. The figures of earlier designs (31 fF across the divider, the library's mirrors at the design's drain voltages) come from runs made while the cells were designed, outside the project's runs, and the count of about 47 from the reference's netlist by hand.
 
 The table lists the findings of the cell characterisation.
 

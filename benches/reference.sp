@@ -1,24 +1,15 @@
-* reference  output currents, line, start-up and floor of gavbias_reference
+* reference  output currents, line and floor of gavbias_reference
 
 Xdut vdd 0 rep twin tail sink floor gavbias_reference
 
 * ----------------------------------------------------------------------------
-* Supplies, ideal, ramped only in the transient
+* Supply and output holds, ideal, each output read by a zero-volt ammeter
 * ----------------------------------------------------------------------------
 
-Vvdd       vdd        0   dc {vdd}  pwl(0 0 1u {vdd})
-Vvcc       vcc        0   dc {vdd}  pwl(0 0 5u 0 6u {vdd})
+Vvdd       vdd        0   dc {vdd}
 
-* ----------------------------------------------------------------------------
-* Output holds, ideal, each read by a zero-volt ammeter
-* ----------------------------------------------------------------------------
-
-* REP is held from VCC through rhold, so that the supply order shows in the
-* transient. rhold is cut to 1 mohm for the operating points.
 Vset       set        0   dc 0.9
-Brep       rep_hold   0   v = min(v(set), v(vcc))
-Rrep       rep_hold   rep_meter  {rhold}
-Vrep       rep_meter  rep 0
+Vrep       set        rep 0
 
 Btwin      twin_hold  0   v = min(0.75, v(vdd))
 Vtwin      twin  twin_hold  0
@@ -29,8 +20,6 @@ Vsink      sink_hold  sink  0
 Bfloor     floor_hold 0   v = min(0.5, v(vdd))
 Vfloor     floor floor_hold 0
 
-.param rhold = 10
-
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
@@ -38,7 +27,6 @@ Vfloor     floor floor_hold 0
 .control
 
 * operating point
-alter rrep = 1m
 op
 let rep_ua     = i(vrep)   * 1e6
 let twin_ua    = i(vtwin)  * 1e6
@@ -95,35 +83,6 @@ op
 let rep_floor_ua = i(vrep) * 1e6
 set rep_floor = $&rep_floor_ua
 alter vset dc = 0.9
-
-* start-up, VDD first
-alter rrep = 10
-tran 10n 30u uic
-let dev = abs(i(vrep) * 1e6 - $rep_op) / $rep_op
-let last = length(dev) - 1
-let dev_end = dev[last]
-if dev_end < 0.02
-  meas tran entry when dev = 0.02 cross = last
-  let startup_vcc_us = (entry - 5e-6) * 1e6
-  echo "startup_vcc_us = $&startup_vcc_us"
-else
-  echo "startup_vcc_us = error, REP ends outside 2 %"
-end
-
-* start-up, VCC first
-alter @vvdd[pwl] = [ 0 0 5e-6 0 6e-6 $vdd_op ]
-alter @vvcc[pwl] = [ 0 0 1e-6 $vdd_op ]
-tran 10n 30u uic
-let dev = abs(i(vrep) * 1e6 - $rep_op) / $rep_op
-let last = length(dev) - 1
-let dev_end = dev[last]
-if dev_end < 0.02
-  meas tran entry when dev = 0.02 cross = last
-  let startup_vdd_us = (entry - 5e-6) * 1e6
-  echo "startup_vdd_us = $&startup_vdd_us"
-else
-  echo "startup_vdd_us = error, REP ends outside 2 %"
-end
 
 echo "rep_floor_ua = $rep_floor"
 .endc

@@ -53,3 +53,60 @@ def test_npn_bench_reads_the_emitter_resistance(tmp_path: Path) -> None:
     figures = run_bench("npn", "bench_standin_npn.sp", tmp_path,
                         ("re_eff_ohm",))
     assert figures["re_eff_ohm"] == pytest.approx(2.0, rel=0.005)
+
+
+# ----------------------------------------------------------------------------
+# Start-up cases on an ideal reference
+# ----------------------------------------------------------------------------
+
+STARTUP = ("startup_vdd_last_1us_us", "startup_vcc_last_1us_us", "startup_together_10us_us",
+           "startup_vdd_last_10us_us", "startup_vcc_last_10us_us", "startup_together_50us_us",
+           "startup_vdd_last_50us_us", "startup_vcc_last_50us_us", "startup_dropout_us")
+
+
+def run_startup(tmp_path: Path, floor_loss: float) -> dict[str, float]:
+    standin = (CASES / "bench_standin_startup.sp").read_text()
+    assert ".param floor_loss = 0\n" in standin
+    (tmp_path / "standin.sp").write_text(standin.replace(".param floor_loss = 0\n", f".param floor_loss = {floor_loss}\n"))
+    body = (ROOT / "benches" / "startup.sp").read_text().splitlines()
+    deck = [body[0], ".param vdd=1.2", (tmp_path / "standin.sp").read_text(), *body[1:]]
+    return ngspice.run(deck, tmp_path / "startup.sp", STARTUP)
+
+
+# Each output enters the 2 % band when its supply passes 98 % of its ramp. The
+# TWIN excursion at 20 to 21 us is the last entry of the runs that are settled
+# by then, which the first entry would miss.
+def test_startup_bench_takes_the_last_entry_after_the_later_ramp(tmp_path: Path) -> None:
+    figures = run_startup(tmp_path, 0.0)
+    hand = {
+        "startup_vdd_last_1us_us":  21.0 - 5.0,
+        "startup_vcc_last_1us_us":  21.0 - 5.0,
+        "startup_together_10us_us": 21.0,
+        "startup_vdd_last_10us_us": 9.8,
+        "startup_vcc_last_10us_us": 9.8,
+        "startup_together_50us_us": 49.0,
+        "startup_vdd_last_50us_us": 49.0,
+        "startup_vcc_last_50us_us": 49.0,
+        "startup_dropout_us":       0.98,
+    }
+    for name, value in hand.items():
+        assert figures[name] == pytest.approx(value, abs=0.03), name
+
+
+# A FLOOR 10 % low in every transient never enters the band, so each case
+# reads its whole run after the later ramp's start.
+def test_startup_bench_reads_the_whole_run_where_an_output_never_settles(tmp_path: Path) -> None:
+    figures = run_startup(tmp_path, 0.1)
+    hand = {
+        "startup_vdd_last_1us_us":  31.0,
+        "startup_vcc_last_1us_us":  31.0,
+        "startup_together_10us_us": 40.0,
+        "startup_vdd_last_10us_us": 40.0,
+        "startup_vcc_last_10us_us": 40.0,
+        "startup_together_50us_us": 80.0,
+        "startup_vdd_last_50us_us": 80.0,
+        "startup_vcc_last_50us_us": 80.0,
+        "startup_dropout_us":       31.0,
+    }
+    for name, value in hand.items():
+        assert figures[name] == pytest.approx(value, abs=1e-6), name

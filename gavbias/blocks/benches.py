@@ -33,7 +33,7 @@ REFERENCE = Bench(
     cell    = "gavbias_reference",
     title   = "currents of gavbias_reference",
     printed = ("rep_ua", "twin_ua", "tail_ua", "sink_ua", "floor_ua", "core_ua", "branch_ua", "core_r_ohm", "idd_ua",
-               "own_ua", "line_pct_v", "startup_vdd_us", "startup_vcc_us", "rep_floor_ua"),
+               "own_ua", "line_pct_v", "rep_floor_ua"),
     derive  = reference_figures,
     figures = (
         Figure("rep_ua",            "(1 - g) IQ / M sunk at REP",       "uA", None, "hand value below"),
@@ -51,13 +51,50 @@ REFERENCE = Bench(
         Figure("rep_floor_err_pct", "REP at 0.3 V against REP at 0.9 V", "%", None, "in regulation at the floor"),
         Figure("line_pct_v",        "REP line sensitivity, 1.08 to 1.32 V", "%/V", None, "spike 0.68"),
         Figure("own_ua",            "own supply current",               "uA", None, "about 19 at typ"),
-        Figure("startup_vdd_us",    "start-up, VDD ramped last",        "us", Target(None, 10.0, "startup row")),
-        Figure("startup_vcc_us",    "start-up, VCC ramped last",        "us", Target(None, 10.0, "startup row")),
     ),
     samples = (
         Figure("rep_ua",  "(1 - g) IQ / M sunk at REP", "uA", None, "spike 2.4 % sigma"),
         Figure("twin_ua", "ID0 sourced into TWIN",      "uA", None, "no target"),
     ),
+)
+
+
+# ----------------------------------------------------------------------------
+# Start-up of the reference
+# ----------------------------------------------------------------------------
+
+def startup_figures(printed: dict[str, float], hand: Hand) -> dict[str, float]:
+    return {"rep_err_pct": error_pct(printed["rep_ua"], hand["replica_sink"] * 1e6)}
+
+
+STARTUP_ROW  = Target(None, 10.0, "startup row")
+AFTER_10US   = Target(None, 20.0, "10 us after the ramp")
+AFTER_50US   = Target(None, 60.0, "10 us after the ramp")
+
+STARTUP_CASES = (
+    Figure("startup_vdd_last_1us_us",  "VDD ramped last in 1 us",                 "us", STARTUP_ROW),
+    Figure("startup_vcc_last_1us_us",  "VCC ramped last in 1 us",                 "us", STARTUP_ROW),
+    Figure("startup_together_10us_us", "both ramped together in 10 us",           "us", AFTER_10US),
+    Figure("startup_vdd_last_10us_us", "VDD ramped last in 10 us",                "us", AFTER_10US),
+    Figure("startup_vcc_last_10us_us", "VCC ramped last in 10 us",                "us", AFTER_10US),
+    Figure("startup_together_50us_us", "both ramped together in 50 us",           "us", AFTER_50US),
+    Figure("startup_vdd_last_50us_us", "VDD ramped last in 50 us",                "us", AFTER_50US),
+    Figure("startup_vcc_last_50us_us", "VCC ramped last in 50 us",                "us", AFTER_50US),
+    Figure("startup_dropout_us",       "VDD back in 1 us after 5 us at 0 V",      "us", STARTUP_ROW),
+)
+
+STARTUP = Bench(
+    name    = "startup",
+    cell    = "gavbias_reference",
+    title   = "start-up times of gavbias_reference",
+    printed = ("rep_ua", *(figure.name for figure in STARTUP_CASES)),
+    derive  = startup_figures,
+    figures = (
+        Figure("rep_ua",      "REP at the operating point",             "uA", None, "regulated current of the cases"),
+        Figure("rep_err_pct", "REP error from the hand value",          "%",  None, "judged in the reference bench"),
+        *STARTUP_CASES,
+    ),
+    samples = STARTUP_CASES,
 )
 
 
@@ -148,4 +185,4 @@ DETECTOR = Bench(
 )
 
 
-BENCHES = {bench.name: bench for bench in (REFERENCE, FOLLOWER, DETECTOR)}
+BENCHES = {bench.name: bench for bench in (REFERENCE, STARTUP, FOLLOWER, DETECTOR)}

@@ -22,7 +22,7 @@ CELLS   := npn_array_driver npn_array_detector npn_array_reference guard_ring_dr
            mos_mirror_nmos_reference_input mos_mirror_nmos_reference_tail \
            mos_mirror_nmos_reference_output mos_mirror_nmos_reference_sink_input \
            mos_mirror_nmos_reference_sink_output mos_mirror_nmos_reference_weak \
-           mos_mirror_nmos_reference_weak_triple rppd_array_reference_core rppd_array_reference_flat \
+           rppd_array_reference_core rppd_array_reference_flat \
            rppd_array_follower_divider rppd_array_follower_zero rppd_array_follower_floor \
            cmim_array_follower_divider cmim_array_follower_gate cmim_array_follower_miller \
            mos_mirror_pmos_follower_input mos_mirror_nmos_follower_load \

@@ -225,7 +225,7 @@ Each bench was also run on an ideal stand-in with a known answer (a 2 ohm emitte
 
 The npn_re_eff row of the specification is measured by benches/npn.sp on the extracted driver array. The collector is held at the corner's supply, the base is swept, and the base voltage is read where the collector current crosses 1.0 and 2.0 mA. The figure is the difference less nf VT ln 2, with nf of 1.018 and VT at the run temperature, over 1 mA.
 
-Every cell is extracted with wire resistance (parasitics "rc"). Magic's resistance extraction ran on all 68 cells, so none is left at "c". The table gives npn_re_eff before and after the ballast was turned and strapped, each with and without wire resistance. The specification's limit is 2.5 ohm or less at every corner.
+Every cell is extracted with wire resistance (parasitics "rc"). Magic's resistance extraction ran on all 67 cells, so none is left at "c". The table gives npn_re_eff before and after the ballast was turned and strapped, each with and without wire resistance. The specification's limit is 2.5 ohm or less at every corner.
 
 ===============  ==============  ==============  ==============  ==============
 Corner           Before, "c"     Before, "rc"    After, "c"      After, "rc"
@@ -291,7 +291,6 @@ mos_mirror_nmos_reference_output         reference  NMOS, 16 x 4/10 um          
 mos_mirror_nmos_reference_sink_input     reference  NMOS, 1 x 2/1 um                                                                           10.3 by 6.5 um
 mos_mirror_nmos_reference_sink_output    reference  NMOS, 16 x 3.7/1 um                                                                        31 by 8.2 um
 mos_mirror_nmos_reference_weak           reference  NMOS, 1 x 0.3/10 um                                                                        37.3 by 5.86 um
-mos_mirror_nmos_reference_weak_triple    reference  NMOS, 3 x 0.3/10 um                                                                        58.06 by 5.86 um
 rppd_array_reference_core                reference  RC 7.135 kohm, 1.5 um wide                                                                 10.16 by 50.575 um
 rppd_array_reference_flat                reference  RF 182 kohm, 0.5 um wide                                                                   16.16 by 59.41 um
 rppd_array_follower_divider              follower   SETTOP 156 kohm, SETBOTTOM 104 kohm, SENSETOP 156 kohm, SENSEBOTTOM 104 kohm, 0.5 um wide  35.66 by 75.01 um

@@ -46,7 +46,6 @@ HAND_COUNTS = {
     "mos_mirror_nmos_reference_sink_input":     ({"M": 2.0},                    1,     2),
     "mos_mirror_nmos_reference_sink_output":    ({"M": 59.2},                   1,     2),
     "mos_mirror_nmos_reference_weak":           ({"M": 0.3},                    1,     2),
-    "mos_mirror_nmos_reference_weak_triple":    ({"M": 0.9},                    1,     2),
     "mos_mirror_pmos_follower_input":           ({"A": 28.0, "B": 28.0},        4,     2),
     "mos_mirror_nmos_follower_load":            ({"A": 8.0, "B": 8.0},          4,     2),
     "mos_mirror_nmos_follower_copy":            ({"A": 4.0, "B": 4.0},          4,     2),

@@ -101,22 +101,13 @@ XMD1 B B B B sg13_lv_pmos w=4u l=5u ng=1
 XMD2 B B B B sg13_lv_pmos w=4u l=5u ng=1
 .ends
 
-* mos_mirror_pmos_reference_unit
+* mos_mirror_pmos_reference_twin
 * written by the gavbias generator (python3 -m gavbias build), do not edit
 
-.subckt mos_mirror_pmos_reference_unit D G S B
-XM1 D G S B sg13_lv_pmos w=10u l=5u ng=1
+.subckt mos_mirror_pmos_reference_twin D G S B
+XM1 D G S B sg13_lv_pmos w=60u l=5u ng=6
 XMD1 B B B B sg13_lv_pmos w=10u l=5u ng=1
 XMD2 B B B B sg13_lv_pmos w=10u l=5u ng=1
-.ends
-
-* mos_mirror_nmos_reference_weak_triple
-* written by the gavbias generator (python3 -m gavbias build), do not edit
-
-.subckt mos_mirror_nmos_reference_weak_triple D G S B
-XM1 D G S B sg13_lv_nmos w=0.9u l=10u ng=3
-XMD1 B B B B sg13_lv_nmos w=0.3u l=10u ng=1
-XMD2 B B B B sg13_lv_nmos w=0.3u l=10u ng=1
 .ends
 
 * mos_mirror_nmos_reference_weak
@@ -144,15 +135,6 @@ XMD2 B B B B sg13_lv_pmos w=10u l=0.5u ng=1
 XM1 D G S B sg13_lv_nmos w=2u l=1u ng=1
 XMD1 B B B B sg13_lv_nmos w=2u l=1u ng=1
 XMD2 B B B B sg13_lv_nmos w=2u l=1u ng=1
-.ends
-
-* mos_mirror_pmos_reference_twin
-* written by the gavbias generator (python3 -m gavbias build), do not edit
-
-.subckt mos_mirror_pmos_reference_twin D G S B
-XM1 D G S B sg13_lv_pmos w=60u l=5u ng=6
-XMD1 B B B B sg13_lv_pmos w=10u l=5u ng=1
-XMD2 B B B B sg13_lv_pmos w=10u l=5u ng=1
 .ends
 
 * mos_mirror_pmos_reference_tail
@@ -191,6 +173,15 @@ XMD1 B B B B sg13_lv_nmos w=4u l=10u ng=1
 XMD2 B B B B sg13_lv_nmos w=4u l=10u ng=1
 .ends
 
+* mos_mirror_pmos_reference_unit
+* written by the gavbias generator (python3 -m gavbias build), do not edit
+
+.subckt mos_mirror_pmos_reference_unit D G S B
+XM1 D G S B sg13_lv_pmos w=10u l=5u ng=1
+XMD1 B B B B sg13_lv_pmos w=10u l=5u ng=1
+XMD2 B B B B sg13_lv_pmos w=10u l=5u ng=1
+.ends
+
 * mos_mirror_nmos_reference_sink_output
 * written by the gavbias generator (python3 -m gavbias build), do not edit
 
@@ -216,9 +207,10 @@ XFOLLOWER falling one drop VSS mos_mirror_nmos_reference_input
 XFALLING_R drop VSS VSS rppd_array_reference_flat
 XFALLING falling falling VDD VDD mos_mirror_pmos_reference_feed
 XCORRECTION one falling VDD VDD mos_mirror_pmos_reference_correction
-XSENSE sense gate VDD VDD mos_mirror_pmos_reference_unit
-XWEAK_ONE sense load one VSS mos_mirror_nmos_reference_weak_triple
-XWEAK_TOP sense load top VSS mos_mirror_nmos_reference_weak
+XSENSE sense gate VDD VDD mos_mirror_pmos_reference_twin
+XWEAK_UPPER sense falling weak_upper VSS mos_mirror_nmos_reference_weak
+XWEAK_MIDDLE weak_upper falling weak_lower VSS mos_mirror_nmos_reference_weak
+XWEAK_LOWER weak_lower falling VSS VSS mos_mirror_nmos_reference_weak
 XKICK kick sense VDD VDD mos_mirror_pmos_reference_kick
 XKICK_DIODE kick kick VSS VSS mos_mirror_nmos_reference_sink_input
 XKICK_PULL gate kick mirror VSS mos_mirror_nmos_reference_sink_input

@@ -47,7 +47,7 @@ class Reference(BlockParameters):
 
     # start-up
     unit:             str   = field(metadata=role(MosSingle))     # one core finger
-    weak_triple:      str   = field(metadata=role(MosSingle))
+    sense:            str   = field(metadata=role(MosSingle))     # six core fingers
     weak:             str   = field(metadata=role(MosSingle))
     kick:             str   = field(metadata=role(MosSingle))
     sink_input:       str   = field(metadata=role(MosSingle))
@@ -92,14 +92,17 @@ class Reference(BlockParameters):
             Part("XFALLING",      self.feed,             ("falling", "falling", "VDD", "VDD")),
             Part("XCORRECTION",   self.correction,       ("one", "falling", "VDD", "VDD")),
 
-            # Start-up. The weak sinks hold the sense node low while the op-amp load
-            # carries no current, and return to the core in the ratio 3 to 1, where
-            # their leakage at high VDD cancels in the PTAT law. The kick pulls the gate
-            # line down through a pull-down whose source sits on the replica sink's
-            # input, which holds it off once the core runs.
-            Part("XSENSE",        self.unit,             ("sense", "gate", "VDD", "VDD")),
-            Part("XWEAK_ONE",     self.weak_triple,      ("sense", "load", "one", "VSS")),
-            Part("XWEAK_TOP",     self.weak,             ("sense", "load", "top", "VSS")),
+            # Start-up. Three weak sinks in series pull the sense node to VSS while the
+            # core is dead, whatever the core's nodes hold. Running, they take under
+            # 1.5 uA, which the six-finger copy outruns. Their gates sit on the falling
+            # line's diode and not on the op-amp's load, where their gate leakage, which
+            # grows with VDD, would unbalance the op-amp. The kick pulls the gate line
+            # down through a pull-down whose source sits on the replica sink's input,
+            # which holds it off once the core runs.
+            Part("XSENSE",        self.sense,            ("sense", "gate", "VDD", "VDD")),
+            Part("XWEAK_UPPER",   self.weak,             ("sense", "falling", "weak_upper", "VSS")),
+            Part("XWEAK_MIDDLE",  self.weak,             ("weak_upper", "falling", "weak_lower", "VSS")),
+            Part("XWEAK_LOWER",   self.weak,             ("weak_lower", "falling", "VSS", "VSS")),
             Part("XKICK",         self.kick,             ("kick", "sense", "VDD", "VDD")),
             Part("XKICK_DIODE",   self.sink_input,       ("kick", "kick", "VSS", "VSS")),
             Part("XKICK_PULL",    self.sink_input,       ("gate", "kick", "mirror", "VSS")),
@@ -129,7 +132,7 @@ class Reference(BlockParameters):
             raise ParameterError(self.name, "core", self.core, "a guard ring around the centred npn_array")
 
         # every PMOS copy has the core source's finger
-        copies = (self.feed, self.unit, self.twin, self.tail)
+        copies = (self.feed, self.unit, self.sense, self.twin, self.tail)
         for name in copies:
             require_same_finger(self.name, table, name, self.core_source)
 

@@ -79,11 +79,16 @@ def cut_deck(bench: str, before: str) -> str:
     return text[: text.index(before)].rsplit("\n", 1)[0] + "\n.endc\n.end\n"
 
 
-def simulate(deck: str, folder: Path, corner: str = "typ") -> str:
-    """The log of deck run on the cells' schematics at one corner."""
+def simulate(deck: str, folder: Path, corner: str = "typ", schematic: str = "") -> str:
+    """The log of deck run on the cells' schematics at one corner, or on
+    those that schematic names in place of the built ones."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "bench.sp").write_text(deck)
     text = CORE_CONFIG.read_text().split("[[bench]]", 1)[0]
+    if schematic:
+        built = 'schematic = "build/{cell}/{cell}.spice"'
+        assert text.count(built) == 1, f"{CORE_CONFIG.name} no longer names {built} once"
+        text = text.replace(built, f'schematic = "{schematic}"')
     config = folder / "gavbias_core.toml"
     config.write_text(text + f'[[bench]]\nname = "bench"\ndeck = "{folder / "bench.sp"}"\n')
 

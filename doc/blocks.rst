@@ -32,7 +32,7 @@ The core is guard_ring_reference, one npn13G2 unit centred among eight. The unit
 
 The HBT model's temperature coefficient of nf bent the PTAT law by about 1 % at each end of the temperature range in the reference spike (gavbias design review, RF1). An NMOS follower on node one puts Vbe less its Vgs across seven 26 kohm rppd units, a current that falls with temperature, and a part finger of it, about 5 % of the branch, is injected into the one-unit diode. That raises the current ratio of the delta-Vbe more at -40 C than at 85 C and cancels the slope. Because the injection acts through the logarithm of the ratio, a 10 % error of it moves IQ / M by only about 0.25 % by hand.
 
-The start-up branch senses a one-finger PMOS copy of the gate line against two weak 0.3/10 um NMOS sinks whose gates sit on the op-amp's load node. While the core is dead the load carries no current, the weak sinks hold the sense node low, and a PMOS kick drives an NMOS diode whose mirror pulls the gate line down. Once the load conducts, the sense node rises to VDD and the kick stops. The weak sinks return their leakage into node one and node top in the ratio 3 to 1, where its effects on the PTAT law cancel at 1.32 V and 85 C.
+The start-up branch senses a six-finger PMOS copy of the gate line against three weak 0.3/10 um NMOS sinks in series to VSS. While the core is dead the copy carries no current, the sinks pull the sense node to VSS whatever the core's nodes hold, and a PMOS kick drives an NMOS diode whose mirror pulls the gate line down. The mirror's source sits on the replica sink's input, which rises as the core runs. Once the copy outruns the sinks, the sense node rises to VDD and the kick stops. Running, the sinks take 0.19 to 1.28 uA over the corners at 1.08 and 1.32 V, at most 0.28 of the copy's current, in runs of the cell outside the project's runs. Their gates sit on the falling line's diode and not on the op-amp's load, because their gate leakage grows with VDD and would unbalance the op-amp.
 
 The sourced outputs are further fingers of the core source's size on the gate line, six for TWIN (0.15 IQ / M, ID0) and fourteen for TAIL. REP is an NMOS cascode mirror of ratio 8 fed by two core fingers, through a PMOS shield gated from the follower's source, which holds the feed's drain near node one's voltage at every corner and supply. FLOOR is four fingers of the falling line, and SINK is a sixteen-finger NMOS mirror fed by one finger of it, so both fall with temperature.
 
@@ -65,14 +65,15 @@ The generator checks CDET, Rb and RSH against the sizes within 1 %, the QDET and
 5. Benches
 ==========
 
-Each bench is a plain ngspice deck run by ``signoff sim signoff/gavbias_core.toml BENCH --schematic``. ``make blocks`` runs every bench at the five corners and over 30 seeds at typ and writes the tables of section 6. The table below gives what each bench holds ideal and the time of one run at typ on one core (signoff sim pinned to one core with taskset, on commit 0f62724).
+Each bench is a plain ngspice deck run by ``signoff sim signoff/gavbias_core.toml BENCH --schematic``. ``make blocks`` runs every bench at the five corners and over 30 seeds at typ and writes the tables of section 6. The table below gives what each bench holds ideal and the time of one run at typ on one core, signoff sim pinned to one core with taskset, on commit e3a2d1d for the reference and startup benches and on commit 0f62724 for the others.
 
 =========  ==========================================================================================  ==============
 Bench      Ideal elements and conditions                                                               One run
 =========  ==========================================================================================  ==============
-reference  REP is held at 0.9 V, TWIN at 0.75 V, TAIL at VDD less 0.6 V, SINK at 0.75 V and FLOOR at     8.6 s
-           0.5 V. Start-up runs from 0 V over 30 us, each supply ramped in 1 us and the other 5 us
-           earlier.
+reference  REP is held at 0.9 V, TWIN at 0.75 V, TAIL at VDD less 0.6 V, SINK at 0.75 V and FLOOR at     1.5 s
+           0.5 V. Operating points only.
+startup    REP is held at 0.8 VCC through 10 ohm, and TWIN, TAIL, SINK and FLOOR at 0.6, 0.55, 0.65     60.7 s
+           and 0.45 VDD. Nine transients start from 0 V with no operating point, listed below.
 follower   SP and SENSE are each fed through 8.25 kohm. An inverting plant of -0.3 behind a 1e6 s        10.2 s
            low-pass holds the DC point. OUT carries Cb, RFEED, CIN and 2 uA of base current.
            gavbias_reference biases the cell from its own supply, and its SINK loads OUT as in
@@ -81,6 +82,8 @@ detector   ID0 of 4.38 uA times T over 300.15 K flows into TWIN, and REP is held
            quiescent set point. RFIN has a 50 ohm source and a 50 ohm termination. Two transients of
            300 ns at 40 points per RF period run at -10 dBm and at full drive with REP on the floor.
 =========  ==========================================================================================  ==============
+
+The startup bench ramps both supplies from 0 V in nine cases. With ramps of 1 us the later supply starts 4 us after the first has ended, in both orders. With ramps of 10 us and 50 us the supplies rise together, or the later one starts 4 us after the first has ended, in both orders. In the drop-out case both rise in 1 us, and VDD falls to 0 V in 1 us after 30 us, stays there for 5 us and returns in 1 us. Each case reads the time from the start of the later ramp, or of VDD's return, to the last entry of all five outputs into 2 % of their currents at the operating point. The run lasts 30 us after the later ramp, and a case that ends outside the band reads the whole run, which fails its target. The 1 us cases and the drop-out must enter within 10 us, as the startup row asks of the core, and the slower cases within 10 us after their ramp has ended.
 
 The quiescent set point of a corner is VDD less IQ RL, which the benches form as VDD less 0.2416 V times T over 300.15 K, because IQ RL is PTAT and the rppd corner cancels in it.
 
@@ -102,9 +105,9 @@ The follower's output resistance at 1 MHz is 1128 ohm at slow_hot. The reference
 
 The pole at node A is 57.3 MHz at fast_hot_low. The load finger that feeds the sink's cascode gate adds to node A's capacitance. A narrower finger leaves the cascode gate too slow to follow a step to the floor within 100 ns.
 
-Four figures without a target in the plan are weak. The reference's own supply current is 24.2 uA at typ against the plan's 19 uA, because the op-amp's tail was doubled, in runs of the cell's design outside the project's runs, to start with VDD last within about 5 us. The held floor level spreads from 0.27 to 0.38 V over the corners, because FLOOR, a current of Vbe less a Vgs over rppd, moves with the MOS corner. At the hot corners, where the ratio row allows a floor of about 0.32 V at most, it holds 0.27 and 0.32 V with 30 uA of clamp current, and with less clamp current it sits higher, because the clamp has no gain. The unity gain of the follower follows its PTAT tail, 25 % below the hand sizing at slow_cold_low and 17 % above it at fast_hot_low. The offset spread over the seeds is 3.5 mV at the set point, 1.5 % of IQ RL at typ, from the pair, its loads and the dividers.
+Four figures without a target in the plan are weak. The reference's own supply current is 24.7 uA at typ against the plan's 19 uA, because the op-amp's tail was doubled, in runs of the cell's design outside the project's runs, to start with VDD last within about 5 us, and the start-up sinks add about 0.5 uA. The held floor level spreads from 0.27 to 0.38 V over the corners, because FLOOR, a current of Vbe less a Vgs over rppd, moves with the MOS corner. At the hot corners, where the ratio row allows a floor of about 0.32 V at most, it holds 0.27 and 0.32 V with 30 uA of clamp current, and with less clamp current it sits higher, because the clamp has no gain. The unity gain of the follower follows its PTAT tail, 25 % below the hand sizing at slow_cold_low and 17 % above it at fast_hot_low. The offset spread over the seeds is 4.6 mV at the set point, 1.9 % of IQ RL at typ, from the pair, its loads and the dividers.
 
 8. Device count
 ===============
 
-The three cells hold 177 MOS instances, 104 of them dummies, 17 npn13G2, 56 rppd segments and 20 cmim units, about 1.5 ms a time point by the timing decks' figures, against 48 to 60 MOS in the plan's estimate. Every single-form device pays a one-finger dummy at each end of its row, and no primitive form holds several devices on one gate in one row with one pair of dummies. A version of the reference with 67 MOS instances was studied in runs outside the project's runs. It sensed an NMOS copy of the core current and made SINK from a follower over rppd, which departs from the plan, and it was not taken.
+The three cells hold 180 MOS instances, 106 of them dummies, 17 npn13G2, 56 rppd segments and 20 cmim units, about 1.5 ms a time point by the timing decks' figures, against 48 to 60 MOS in the plan's estimate. Every single-form device pays a one-finger dummy at each end of its row, and no primitive form holds several devices on one gate in one row with one pair of dummies. A version of the reference with 67 MOS instances was studied in runs outside the project's runs. It sensed an NMOS copy of the core current and made SINK from a follower over rppd, which departs from the plan, and it was not taken.

@@ -218,7 +218,7 @@ The table lists the four findings of the follower spike.
      - A PMOS pair small enough for the divider pole, with L = 0.5 um, gave 28.5 to 29.4 dB at its gates in the follower spike, about 21 dB from the set point after the 0.4 divider. The kit's long-channel NMOS reaches a gm/gds of only 30 to 40, so no first stage reaches 45 dB.
      - Blocks the follower as first planned
      - The requirement moves to the whole follower, 40 dB or more and 1 mV or less of offset at the set point. The follower spike gave 41.2 to 44.3 dB and 0.8 to 1.7 mV, so the offset must still come down.
-     - The follower bench gives 62.4 to 68.0 dB of DC gain from the set point at quiescent and 50.3 dB at the least over the whole range at 1.08 V. The offset at the quiescent set point is -0.53 to 0.34 mV, and over 30 seeds at typ it spreads by 3.5 mV (the datasheet "gavbias_core cells", section 6). iq_quiescent in the sweep and mc benches waits for the core.
+     - The follower bench gives 62.4 to 68.0 dB of DC gain from the set point at quiescent and 50.3 dB at the least over the whole range at 1.08 V. The offset at the quiescent set point is -0.53 to 0.34 mV, and over 30 seeds at typ it spreads by 4.6 mV (the datasheet "gavbias_core cells", section 6). iq_quiescent in the sweep and mc benches waits for the core.
    * - FS2
      - At -5 dBm the driver saturates on the floor and draws 46 to 76 uA of base current. A PMOS source follower biased at 40 uA cuts off there, and its first version in the follower spike gave only 27 dB and 1.45 kohm.
      - Blocks ratio_m5dbm and settle
@@ -255,17 +255,17 @@ The table lists the three findings of the reference spike.
      - With rppd alone the reference followed T over the sheet resistance within -1.24 % at slow_cold_low and +1.09 % at fast_hot_low in the reference spike. The cause is the temperature coefficient of nf, 1.5e-4/K in the npn13G2 card. An rsil segment cancelled it, but rsil is not one of the five primitives.
      - Threatens iq_quiescent at slow_cold_low and fast_hot_low
      - A small correction current set by rppd and a Vbe cancels the slope where needed, within the primitives. The internal target is 0.5 % or less (gavbias architecture, section 5.1).
-     - The reference bench reads REP within -0.42 to +0.40 % of the hand value at every corner, with a current of Vbe less a Vgs over rppd injected into the one-unit diode (the datasheet "gavbias_core cells", section 6). iq_quiescent at slow_cold_low and fast_hot_low waits for the sweep bench.
+     - The reference bench reads REP within -0.42 to +0.37 % of the hand value at every corner, with a current of Vbe less a Vgs over rppd injected into the one-unit diode (the datasheet "gavbias_core cells", section 6). iq_quiescent at slow_cold_low and fast_hot_low waits for the sweep bench.
    * - RF2
      - With the core off, PMOS leakage holds the top of the diode at about 0.3 V. In the reference spike a start-up branch that senses that node stopped injecting, and four corners stayed at zero current.
      - Blocks startup
      - The branch senses a PMOS copy of the core current against a weak NMOS sink. The reference spike then started in 1.0 to 1.6 us at every corner in both supply orders.
-     - The reference bench starts the cell alone from 0 V in both supply orders in 1.9 to 5.2 us at every corner (the datasheet "gavbias_core cells", section 6). The startup row waits for the powerup bench, which stays pending as brief:bench:powerup.
+     - The startup bench starts the cell alone from 0 V at every corner and over 30 seeds at typ, in 2.0 to 5.5 us with 1 us ramps in both orders, within 5.4 us after the end of 10 us and 50 us ramps, together and in both orders, and in 3.8 to 6.1 us after a VDD drop-out (the datasheet "gavbias_core cells", section 6). The startup row waits for the powerup bench, which stays pending as brief:bench:powerup.
    * - RF3
      - In the reference spike an NPN output mirror lost up to 0.91 % to base current at slow_hot. The kit's HBT mismatch of 10 % of area per instance gave it a spread of 6.4 % at typ over 30 seeds, against 2.4 % with MOS and rppd mismatch alone.
      - Degrades iq_quiescent and iq_quiescent_mc
      - NMOS output mirrors.
-     - REP and TWIN are NMOS and PMOS mirrors. Over 30 seeds at typ REP spreads by 4.4 % and TWIN by 4.5 % of their means, set by the 10 % area mismatch of the core's single npn13G2 unit, against 2.4 % in the reference spike (the datasheet "gavbias_core cells", section 6). iq_quiescent_mc waits for the mc bench.
+     - REP and TWIN are NMOS and PMOS mirrors. Over 30 seeds at typ REP spreads by 4.7 % and TWIN by 4.5 % of their means, set by the 10 % area mismatch of the core's single npn13G2 unit, against 2.4 % in the reference spike (the datasheet "gavbias_core cells", section 6). iq_quiescent_mc waits for the mc bench.
 
 7. Findings of the consistency review
 =====================================
@@ -397,7 +397,7 @@ The findings WR1 to WR5 were raised on the work items that follow the hand sizin
      - ID0 into QDREF and the follower's first-stage tail are sourced from VDD, which an NMOS output cannot do, and the ID0 path's ratio error reaches IQ multiplied by g, a term the budget left out.
      - Blocks the reference cell as written and adds an unbudgeted error
      - Sourced currents are PMOS copies of the core's own PMOS sources, and sinks are NMOS mirrors. The budget of the architecture, section 5.1, gained the ID0 ratio.
-     - ID0 is six fingers of the core source and reads within -0.26 to -0.04 % of the hand value at every corner, and the first stage's tail, fourteen fingers, 2.3 to 3.4 % high. REP and SINK are NMOS mirrors (the datasheet "gavbias_core cells", section 6). iq_quiescent at fast_hot_low waits for the sweep bench.
+     - ID0 is six fingers of the core source and reads within -0.27 to -0.05 % of the hand value at every corner, and the first stage's tail, fourteen fingers, 2.2 to 3.4 % high. REP and SINK are NMOS mirrors (the datasheet "gavbias_core cells", section 6). iq_quiescent at fast_hot_low waits for the sweep bench.
    * - WR5
      - With Rb shorted the onset lies at -23.07 dBm at fast_cold and -23.77 dBm at slow_cold_low, inside the sweep's old step from -26 to -22 dBm, so a linear interpolation read 0.42 and 0.50 dB of margin too much.
      - Misstates the fault's onset by up to 0.5 dB
@@ -407,7 +407,7 @@ The findings WR1 to WR5 were raised on the work items that follow the hand sizin
 11. Findings of the cell characterisation
 =========================================
 
-The reference, the follower and the detector were then built from the primitives at transistor level and run alone at the five corners and over 30 seeds at typ with ``make blocks``. The figures of the finished cells come from ``make blocks`` on commit 8a73ab0, which the datasheet "gavbias_core cells", section 6, lists in full. The figures of earlier designs (31 fF across the divider, the library's mirrors at the design's drain voltages) come from runs made while the cells were designed, outside the project's runs, and the count of about 47 from the reference's netlist by hand.
+The reference, the follower and the detector were then built from the primitives at transistor level and run alone at the five corners and over 30 seeds at typ with ``make blocks``. The figures of the finished cells come from ``make blocks`` on commit e3a2d1d, which the datasheet "gavbias_core cells", section 6, lists in full. The figures of earlier designs (31 fF across the divider, the library's mirrors at the design's drain voltages) come from runs made while the cells were designed, outside the project's runs, and the count of about 47 from the reference's netlist by hand. BC6's failing case comes from the startup bench on commit 93c19b2, run with signoff sim at the five corners.
 
 The table lists the findings of the cell characterisation.
 
@@ -431,9 +431,9 @@ The table lists the findings of the cell characterisation.
      - The detector's load and output have PMOS cascodes on one VDD-referred gate, and its sink is an NMOS cascode mirror whose gate follows the threshold and the drive. The node A pole fell to 57.3 MHz at fast_hot_low against the 60 MHz of the plan.
      - The detector bench's k error and node A pole at five corners.
    * - BC3
-     - The three cells hold 177 MOS instances, 104 of them dummies, against the 48 to 60 of the timing decks, about 1.5 ms a time point before extraction at 7.5 us a MOS and 3.3 us an rppd segment. Every single-form device pays a dummy at each end of its own row.
+     - The three cells hold 180 MOS instances, 106 of them dummies, against the 48 to 60 of the timing decks, about 1.5 ms a time point before extraction at 7.5 us a MOS and 3.3 us an rppd segment. Every single-form device pays a dummy at each end of its own row.
      - Threatens the 60 minute CI limit
-     - None yet. A primitive form that holds several devices on one gate and rail in one row, with one dummy at each end, would cut the reference from 84 MOS instances to about 47 by a count of its netlist.
+     - None yet. A primitive form that holds several devices on one gate and rail in one row, with one dummy at each end, would have cut the reference from 84 MOS instances to about 47 by a count of its netlist before the start-up change, which brought it to 87.
      - The device count table of ``make blocks``, and the core's cost measurement, which is not built yet.
    * - BC4
      - FLOOR is Vbe less a Vgs over rppd, which moves with the MOS corner, and the clamp has no gain, so the held floor spreads over 0.27 to 0.38 V with 30 uA of clamp current and rises as the clamp current falls.
@@ -445,3 +445,8 @@ The table lists the findings of the cell characterisation.
      - Degrades settle at slow_hot
      - None yet. A SINK that stays near 50 uA at the hot corners would meet the target.
      - The follower bench's output resistance at five corners, and settle in the step bench, which is not written yet.
+   * - BC6
+     - Start-up sinks returning into the core's nodes left the reference dead at slow_cold_low after ramps of 10 us or more, or a VDD drop-out.
+     - Blocks startup
+     - Three series sinks to VSS against a six-finger copy.
+     - The startup bench.

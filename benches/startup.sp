@@ -13,7 +13,7 @@ Vvcc       vcc        0   dc {vdd}  pwl(0 0 1u {vdd})
 * Output holds, ideal, fixed fractions of the supplies, each read by an ammeter
 * ----------------------------------------------------------------------------
 
-* REP is held from VCC through rhold, so that the supply order shows.
+* REP is held from VCC through 10 ohm, so that the supply order shows.
 Brep       rep_hold   0   v = 0.8 * v(vcc)
 Rrep       rep_hold   rep_meter  10
 Vrep       rep_meter  rep 0

@@ -9,14 +9,19 @@ from pathlib import Path
 import ngspice
 import pytest
 
+from gavbias.blocks.benches import STARTUP_CASES
+
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 
-def run_bench(bench: str, standin: str, tmp_path: Path, names: tuple[str, ...], vdd: float = 1.2) -> dict[str, float]:
-    """The bench deck as signoff feeds it, with the stand-in in place of the cell."""
+def run_bench(bench: str, standin: str, tmp_path: Path, names: tuple[str, ...], vdd: float = 1.2,
+              params: dict[str, float] | None = None) -> dict[str, float]:
+    """The bench deck as signoff feeds it, with the stand-in in place of the
+    cell and params set for the stand-in."""
     body = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    deck = [body[0], f".param vdd={vdd}", (CASES / standin).read_text(), *body[1:]]
+    extra = [f".param {name}={value}" for name, value in (params or {}).items()]
+    deck = [body[0], f".param vdd={vdd}", *extra, (CASES / standin).read_text(), *body[1:]]
     return ngspice.run(deck, tmp_path / f"{bench}.sp", names)
 
 
@@ -59,18 +64,11 @@ def test_npn_bench_reads_the_emitter_resistance(tmp_path: Path) -> None:
 # Start-up cases on an ideal reference
 # ----------------------------------------------------------------------------
 
-STARTUP = ("startup_vdd_last_1us_us", "startup_vcc_last_1us_us", "startup_together_10us_us",
-           "startup_vdd_last_10us_us", "startup_vcc_last_10us_us", "startup_together_50us_us",
-           "startup_vdd_last_50us_us", "startup_vcc_last_50us_us", "startup_dropout_us")
+STARTUP = tuple(figure.name for figure in STARTUP_CASES)
 
 
 def run_startup(tmp_path: Path, floor_loss: float) -> dict[str, float]:
-    standin = (CASES / "bench_standin_startup.sp").read_text()
-    assert ".param floor_loss = 0\n" in standin
-    (tmp_path / "standin.sp").write_text(standin.replace(".param floor_loss = 0\n", f".param floor_loss = {floor_loss}\n"))
-    body = (ROOT / "benches" / "startup.sp").read_text().splitlines()
-    deck = [body[0], ".param vdd=1.2", (tmp_path / "standin.sp").read_text(), *body[1:]]
-    return ngspice.run(deck, tmp_path / "startup.sp", STARTUP)
+    return run_bench("startup", "bench_standin_startup.sp", tmp_path, STARTUP, params={"floor_loss": floor_loss})
 
 
 # Each output enters the 2 % band when its supply passes 98 % of its ramp. The

@@ -1,8 +1,8 @@
 * bench_standin_startup  ideal reference whose outputs follow the supplies
 
 * Every output is regulated once its supply is at full value. TWIN leaves
-* the band between 20 and 21 us, and floor_loss cuts FLOOR in every transient.
-.param floor_loss = 0
+* the band between 20 and 21 us, and floor_loss, which the test sets, cuts
+* FLOOR in every transient.
 
 .subckt gavbias_reference VDD VSS REP TWIN TAIL SINK FLOOR
 Brep    REP   VSS  i = 10u * min(v(REP, VSS) / 0.96, 1)

@@ -110,4 +110,4 @@ Four figures without a target in the plan are weak. The reference's own supply c
 8. Device count
 ===============
 
-The three cells hold 180 MOS instances, 106 of them dummies, 17 npn13G2, 56 rppd segments and 20 cmim units, about 1.5 ms a time point by the timing decks' figures, against 48 to 60 MOS in the plan's estimate. Every single-form device pays a one-finger dummy at each end of its row, and no primitive form holds several devices on one gate in one row with one pair of dummies. A version of the reference with 67 MOS instances was studied in runs outside the project's runs. It sensed an NMOS copy of the core current and made SINK from a follower over rppd, which departs from the plan, and it was not taken.
+By the device table of section 6, the three cells hold 180 MOS instances, 106 of them dummies, 17 npn13G2, 56 rppd segments and 20 cmim units, about 1.5 ms a time point by the timing decks' figures, against 48 to 60 MOS in the plan's estimate. Every single-form device pays a one-finger dummy at each end of its row, and no primitive form holds several devices on one gate in one row with one pair of dummies. A version of the reference with 67 MOS instances was studied in runs outside the project's runs. It sensed an NMOS copy of the core current and made SINK from a follower over rppd, which departs from the plan, and it was not taken.

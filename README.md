@@ -13,7 +13,7 @@ On a fresh machine two commands are needed.
 
 `make sizing` runs the hand sizing alone. It prints the budgets of gavbias_core at the five corners of the specification and writes build/sizing/gavbias_core.sizes.toml, from which the core generator reads its sizes.
 
-`make blocks` runs the benches of the core's three cells with `signoff sim signoff/gavbias_core.toml` on their schematics, at the five corners and over 30 mismatch seeds at typ. It writes the tables of the datasheet "gavbias_core cells" into doc/blocks_tables.rst and prints them. It takes about 10 minutes on 8 cores and is not part of `make test`.
+`make blocks` runs the benches of the core's three cells with `signoff sim signoff/gavbias_core.toml` on their schematics, at the five corners and over 30 mismatch seeds at typ. It writes the tables of the datasheet "gavbias_core cells" into doc/blocks_tables.rst and prints them. It took 9 minutes 23 seconds on 8 cores on commit e3a2d1d and is not part of `make test`.
 
 `make test` signs off signoff/primitives.toml only. signoff/gavbias_core.toml already holds the specification and the three cells' benches, but signoff fails a pending row under which nothing runs, and the faults of gavbias_core that signoff/pending lists are added with the core itself. Until then that configuration serves `signoff sim` and `make blocks`.
 

@@ -46,7 +46,7 @@ Where a row quotes a hand figure, it comes from ``make sizing`` (``python3 -m ga
    * - DR6
      - IQ RL is 0.265 V at 85 C, so at the law's 3.5 times the averaged collector set point fell to 0.15 V at 1.08 V, outside any input pair's range.
      - Blocks ratio_m5dbm
-     - A set-point floor of 0.3 V at the replica node, and the follower's inputs through matched rppd dividers into a PMOS pair. Without the floor the hand model puts the set point at -5 dBm between -0.39 and 0.25 V. With it the set point stays at 0.3 V or above at every level and corner, and the ratio is 2.701 at slow_hot and 2.703 at fast_hot_low.
+     - A set-point floor of 0.3 V at the replica node, and the follower's inputs through matched rppd dividers into a PMOS pair. Without the floor the hand model puts the set point at -5 dBm between -0.39 and 0.25 V. With it the set point stays at 0.3 V or above at every level and corner, and the ratio is 2.701 at slow_hot and 2.703 at fast_hot_low by hand. With the cells as built the floor sits higher at fast_hot_low, where the ratio fails.
      - test_dr6_without_the_floor_the_set_point_falls_below_it and test_dr6_set_point_never_falls_below_the_floor. The run of the follower alone over its input common mode waits for the follower.
    * - DR7
      - The loop gain rose 2.2 times from quiescent to 4 IQ, and with poles at 40 and 44 MHz the phase margin fell to about 34 degrees at full drive.

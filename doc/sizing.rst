@@ -58,7 +58,7 @@ VBIAS at quiescent, V            0.770   0.722     0.829      0.837          0.7
 bias_current at -30 dBm, uA      159.7   168.0     149.3      138.8          181.9
 ===============================  ======  ========  =========  =============  ============
 
-The row with errors gives the low end of the window at slow_cold_low and the high end at fast_hot_low, and the low end elsewhere. At -5 dBm every corner sits on the set-point floor, so the ratio is set by the floor and not by the law.
+The row with errors gives the low end of the window at slow_cold_low and the high end at fast_hot_low, and the low end elsewhere. At -5 dBm every corner sits on the set-point floor, so the ratio is set by the floor and not by the law. These ratios take the replica node held at 0.30 V. The floor clamp as built holds it higher at fast_hot_low, where ratio_m5dbm fails with the cells as built.
 
 4. Margins
 ==========

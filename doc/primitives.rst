@@ -225,7 +225,7 @@ Each bench was also run on an ideal stand-in with a known answer (a 2 ohm emitte
 
 The npn_re_eff row of the specification is measured by benches/npn.sp on the extracted driver array. The collector is held at the corner's supply, the base is swept, and the base voltage is read where the collector current crosses 1.0 and 2.0 mA. The figure is the difference less nf VT ln 2, with nf of 1.018 and VT at the run temperature, over 1 mA.
 
-Every cell is extracted with wire resistance (parasitics "rc"). Magic's resistance extraction ran on all 67 cells, so none is left at "c". The table gives npn_re_eff before and after the ballast was turned and strapped, each with and without wire resistance. The specification's limit is 2.5 ohm or less at every corner.
+Every cell is extracted with wire resistance (parasitics "rc"). In the signoff run of ``make test`` on commit d5daca3, Magic's resistance extraction ran on all 67 cells, so none is left at "c". The table gives npn_re_eff before and after the ballast was turned and strapped, each with and without wire resistance. The specification's limit is 2.5 ohm or less at every corner.
 
 ===============  ==============  ==============  ==============  ==============
 Corner           Before, "c"     Before, "rc"    After, "c"      After, "rc"

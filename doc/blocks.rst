@@ -105,7 +105,7 @@ The follower's output resistance at 1 MHz is 1128 ohm at slow_hot. The reference
 
 The pole at node A is 57.3 MHz at fast_hot_low. The load finger that feeds the sink's cascode gate adds to node A's capacitance. A narrower finger leaves the cascode gate too slow to follow a step to the floor within 100 ns.
 
-Four figures without a target in the plan are weak. The reference's own supply current is 24.7 uA at typ against the plan's 19 uA, because the op-amp's tail was doubled, in runs of the cell's design outside the project's runs, to start with VDD last within about 5 us, and the start-up sinks add about 0.5 uA. The held floor level spreads from 0.27 to 0.38 V over the corners, because FLOOR, a current of Vbe less a Vgs over rppd, moves with the MOS corner. At the hot corners, where the ratio row allows a floor of about 0.32 V at most, it holds 0.27 and 0.32 V with 30 uA of clamp current, and with less clamp current it sits higher, because the clamp has no gain. With the cells wired as the core it sits higher still at -5 dBm at fast_hot_low, and ratio_m5dbm fails there. The unity gain of the follower follows its PTAT tail, 25 % below the hand sizing at slow_cold_low and 17 % above it at fast_hot_low. The offset spread over the seeds is 4.6 mV at the set point, 1.9 % of IQ RL at typ, from the pair, its loads and the dividers.
+Four figures without a target in the plan are weak. The reference's own supply current is 24.7 uA at typ against the plan's 19 uA, because the op-amp's tail was doubled, in runs of the cell's design outside the project's runs, to start with VDD last within about 5 us, and the start-up sinks add about 0.5 uA. The held floor level spreads from 0.27 to 0.38 V over the corners, because FLOOR, a current of Vbe less a Vgs over rppd, moves with the MOS corner. At the hot corners, where the ratio row allows a floor of about 0.32 V at most, it holds 0.27 and 0.32 V with 30 uA of clamp current, and with less clamp current it sits higher, because the clamp has no gain. With the cells wired as the core it sits higher still at -5 dBm at fast_hot_low, and ratio_m5dbm fails there, in runs of the wired cells outside the project's runs. The unity gain of the follower follows its PTAT tail, 25 % below the hand sizing at slow_cold_low and 17 % above it at fast_hot_low. The offset spread over the seeds is 4.6 mV at the set point, 1.9 % of IQ RL at typ, from the pair, its loads and the dividers.
 
 8. Device count
 ===============
